@@ -1,0 +1,32 @@
+PYTHON ?= python3
+JOBS ?= 2
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all layout signoff test views sweep clean
+
+all: signoff
+
+layout:
+	$(PYTHON) -m frontcells.layout.build --jobs $(JOBS)
+
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q
+
+# committed views, compared with the built ones by the rebuilt check
+views: layout
+	cp build/spice/*.spice views/spice/
+	cp build/lef/*.lef views/lef/
+
+# generator sweep, DRC and LVS only, outside CI
+SWEEP_CELLS = $(shell sed -n 's/^name = "\(.*\)"/"\1"/p' tests/cases/pair_sweep.toml | paste -sd, -)
+sweep:
+	$(PYTHON) -m frontcells.layout.build --library tests/cases/pair_sweep.toml --build build/sweep --jobs $(JOBS)
+	printf '%s\n' 'include = "signoff/primitives.limits.toml"' '[library]' 'cells = [$(SWEEP_CELLS)]' \
+	  'layout = "build/sweep/gds/{cell}.gds"' 'schematic = "build/sweep/spice/{cell}.spice"' > build/sweep/sweep.toml
+	signoff run build/sweep/sweep.toml --only drc,lvs -v
+
+clean:
+	rm -rf build

@@ -1,0 +1,288 @@
+Design review findings
+======================
+
+We keep every finding against the plan in this table, with the test or run
+that covers it. The findings of the design review of the plan were found by
+reading the plan and by hand calculation, apart from R9 to R11, which come from
+the schematic sketch described in the plan, section Budgets. S1 to S3 are the
+cases of the second review, also found by reading. None of them has been
+simulated in this repository.
+
+The repository holds the guard-ring generator, the two differential-pair
+generators and their library of pair instances. No front end, driver, bench,
+sizing code, layout rule script or planted fault exists yet, so most rows name
+the pending-list step that will cover them. The last column is updated when that
+test or run is in CI.
+
+Design review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 13 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With Ib at 3 nA the reset carries about 2.9 nA. The return of 50 fC to
+       the 1% band then takes 29.2 us at code 3 (Cf 280 fF) and 85 C, and
+       22.8 us at code 0. The slope Q/Ir gives 17 us and the weak-inversion tail
+       of the reset the rest. A reset of W 0.42 um sits near IC 1 at these
+       currents, which lengthens the tail further.
+     - Blocks baseline_return.
+     - Ir of about 5 nA at the lowest corner (16.9 us at code 3 and 85 C), with
+       Ib taken from IREF through a fixed ratio that spreads by at most 10%.
+       The reset is widened so that it stays in weak inversion (see R11), and
+       code 3 is part of the recovery bench.
+     - Not covered yet. The recovery bench of the front end at every code, with
+       code 3 included, in the frontend configuration (todo:frontend:schematic,
+       then frontend:spec:baseline_return).
+   * - R2
+     - At tt_hot with Ib of 5 nA, the reset, Mb at IC 10 to 20, M2 with the
+       output sink, and M1's white and 1/f terms add up to 335 to 360 e-
+       against the 350 e- limit. With Mb near IC 1 the total is higher still.
+     - Blocks enc.
+     - Mb at IC of 10 or more with Vdsat of at most 0.3 V, drawn as repeated
+       long instances. The sizing sweep closes the budget at tt_hot with M1
+       gate area, M2's Vov, M1 current and the largest Cf before the schematic
+       is frozen. If it cannot, enc is carried as unmet with its analysis and
+       best figure.
+     - Not covered yet. The sizing sweep (todo:sizing:ekv), then the ENC bench
+       at every corner (frontend:spec:enc) and its transient cross-check
+       (frontend:spec:enc_crosscheck).
+   * - R3
+     - With the fold node at 1.6 V, M2 has 0.20 V across it against a Vdsat of
+       0.23 to 0.30 V. Its output resistance collapses, the open-loop gain
+       falls from about 5000 to 900, and the charge-gain error at code 0 rises
+       from 0.9% to 5.1%.
+     - Degrades margin. Together with R2 it blocks enc.
+     - M3's gate is biased from a replica of M2, so the fold node stays
+       between 1.27 V and 1.45 V at every corner.
+     - Not covered yet. No locked row reads the fold node, so its range must be
+       read from the operating point of the schematic at every corner
+       (todo:frontend:schematic). The ENC bench (frontend:spec:enc) will carry
+       its effect on noise.
+   * - R4
+     - In closed loop each summing node of the driver touches only capacitors
+       and gates, so the operating point is singular or drives the pair to a
+       rail. The CMFB sense node has the same fault in an AC probe, and .ac
+       cannot take the capacitor charge from a transient, so the probe would
+       read a saturated stage.
+     - Blocks the driver and voids its benches.
+     - A long-L pfet_01v8 pseudo-resistor across each feedback capacitor. In
+       the benches the sense node is tied to its settled transient value
+       through a DC-only element, the output common mode of .op is compared
+       with the transient one, and a chain bench runs the CSA and the driver
+       from power-up. S1 shows that this DC path alone is not enough.
+     - Not covered yet. The driver schematic and benches (todo:ota:schematic),
+       read by the dc_gain and cmfb_phase_margin rows (ota:spec).
+   * - R5
+     - The 50 mV rule (Microelectronics for Radiation Detectors, slide
+       "Discharge Network (Reset)") needs R_F of at least 517 Mohm at 100 pA,
+       so R_F·Cf is at least 83 us at code 0 and the return takes about
+       200 us or more. The planned reset has R_F near 8 to 12 Mohm and
+       R_F·I_S near 1 mV. A reset sized by the rule would also give a parallel
+       noise far below what the CSA carries, so the sizing agreement would miss
+       by construction.
+     - Blocks the reset requirement as written, and the sizing agreement.
+     - The sizing code evaluates the rule on the reset as built and reports it
+       unmet, with its figure. Its parallel noise term is built from Is, Ir and
+       Mb as the CSA carries them.
+     - Not covered yet. The rule evaluation in the sizing code
+       (todo:sizing:reset_50mv) and the comparison with simulated ENC at 2, 5
+       and 10 pF (todo:sizing:agreement_cd_2p, todo:sizing:agreement_cd_5p,
+       todo:sizing:agreement_cd_10p).
+   * - R6
+     - Neither term of the return depends on Mf's W/L, so a minimum-length
+       reset returns faster, not slower. Its baseline drops to about IN plus a
+       few tens of mV (0.48 V at ff_hot), and a 50 fC step then takes OUT to
+       0.17 to 0.30 V, below the 0.35 V limit of the output sink. The planted
+       fault would not break baseline_return, but it breaks inl.
+     - Blocks sign-off, because frontend:faults could never leave the pending
+       list.
+     - The fault keeps its baseline_return entry, with entries for inl and
+       trim_gain beside it, and is listed as a miss with its figure if it is
+       not caught. A bench whose band or level is never reached prints the end
+       of its window, so a broken circuit gives a failing figure instead of a
+       voided run.
+     - Not covered yet. The minimum-length reset fault
+       (todo:frontend:fault_reset_min_length) under frontend:faults, on the
+       benches of todo:frontend:schematic.
+   * - R7
+     - For kind analog the spec check cannot run when every row of the driver
+       is a stretch row, and a check that cannot run fails.
+     - Blocks sign-off.
+     - Two binding rows for the driver, drive_inl (at most 1% over the output
+       range of the front end) and supply_current (at most 150 uA).
+     - Both rows are binding in the locked driver specification. No driver or
+       bench exists, so nothing runs them yet (ota:spec, todo:ota:schematic).
+   * - R8
+     - At the baseline the pfet of the bank switch has the reset's source-gate
+       voltage and is nearly off, so the NMOS conducts alone. A 5/0.15 NMOS at
+       ss_cold with OUT near 1.05 V gives the bank a time constant close to
+       that of the loop. The output first heads for Q/Cf0, so trim and inl at
+       code 3 partly measure Cf0.
+     - Degrades margin, and can break trim_gain and inl at ss_cold.
+     - The NMOS alone is sized for at most 15 kohm at ss_cold with OUT at
+       1.1 V (about W 40 um at L 0.15 um, or nfet_01v8_lvt).
+     - Not covered yet. The trim and linearity benches at every corner
+       (frontend:spec:trim_gain, frontend:spec:inl) in todo:frontend:schematic.
+   * - R9
+     - The sketch gave 377 e- against 350 e-. M1 gave 256 e- (212 e- of it
+       1/f, with a channel-noise factor near 1.4 in the white part), Mb near
+       IC 1 gave 210 e-, the reset 145 e- and M2 92 e-.
+     - Blocks enc.
+     - Mb in strong inversion and more M1 gate area, as in R2. The estimate
+       after these fixes is 300 to 320 e-.
+     - Not covered yet. The sketch is not part of this repository. The sizing
+       sweep (todo:sizing:ekv) and the ENC bench (frontend:spec:enc).
+   * - R10
+     - A 1:10 mirror that feeds M2 from an unfiltered diode added about
+       290 e-, because the noise of the diode reaches the fold node multiplied
+       by the ratio.
+     - Blocks enc.
+     - M2's gate is filtered, or its mirror is kept near 1:1 from a quiet
+       reference. This is the input-branch mirror that the first planted fault
+       cuts to one fifth.
+     - Not covered yet. The ENC bench (frontend:spec:enc) in
+       todo:frontend:schematic, and the planted faults on the same mirror
+       (todo:frontend:fault_mirror_fifth_enc,
+       todo:frontend:fault_mirror_fifth_rise).
+   * - R11
+     - With Ib of 5 nA the sketch returned from 50 fC at code 3, tt and 85 C in
+       21.7 us with a reset of W 2 um and its n-well on OUT. A reset of W 8 um
+       with its n-well on VDD returned in 15.4 us but lifted the baseline from
+       0.85 V to 0.99 V.
+     - Blocks baseline_return.
+     - The reset is drawn at W 4 to 8 um, and its n-well connection is chosen
+       against M3's headroom at the cold corners.
+     - Not covered yet. The recovery bench at every code
+       (frontend:spec:baseline_return) in todo:frontend:schematic, with the
+       headroom at the cold corners read from the same schematic.
+   * - Correction
+     - The review records that the kit's nfet_01v8 and pfet_01v8 models stop
+       at L 20.2 um, so that a single instance of Mb (near 1 mm of L) or of a
+       reset longer than 20 um would have no model.
+     - Wrong for this kit. The model files of sky130A under PDK_ROOT have
+       bins up to lmax = 1.0e-4 (L 100 um) for both devices, read in the
+       model card of each corner.
+     - None needed below L 100 um. Mb, near 1 mm of L, is still a series stack
+       of instances, each within the largest bin. The pair generators accept
+       L up to 100 um.
+     - The L limit of the parameter checks and its test just past the limit
+       (tests/test_params.py). The stacks come with the front end
+       (todo:frontend:schematic, todo:frontend:layout).
+
+Smaller findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 14 24 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Tap ring
+     - Magic's device generators draw a tap ring round every MOS by default.
+       That ring is not the guard ring of the cell, and a deletion case that
+       removes one ring while the other stays can pass against the wrong ring.
+     - Voids the guard-ring case of the layout rule script.
+     - Every MOS is drawn with the per-device ring off (guard 0), and the
+       guard-ring generator draws the cell-level ring. The rule script
+       requires the cell-level ring, and its deletion case deletes that ring.
+     - Not covered yet. The pair generators draw every MOS with the
+       per-device ring off, and the guard-ring generator draws the cell-level
+       ring around every pair. The rule script and its deletion case are not
+       built (todo:rules:guard_ring_deleted).
+   * - CI time
+     - Nothing shows that CI ends within its 60 minutes on two cores. The full
+       set is about 340 ngspice runs, so a run must average under about 18 s.
+     - Can break CI.
+     - The time of every bench is recorded from the first CI run.
+     - The wall time of each CI step and signoff check of the primitive
+       library is recorded in the primitives note (section
+       Run times). The bench times of the front end will be recorded there once
+       its benches exist.
+
+Second review
+-------------
+
+The driver and the front end are not built yet, so the fix of each case is the
+rule that the block must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 13 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The driver sees OUT only through its input capacitors, and only the
+       feedback capacitors have a DC path, so it removes the mean of its input.
+       OUT always steps down, so a steady pulse rate moves the driver's output
+       baseline by the mean of the pulses. At code 0 with Ir of 5 nA and 50 fC
+       every 20 us, OUT steps 0.31 V and ramps back in about 10 us. By hand,
+       for a linear ramp, the mean is 0.31 V × 10 us / 2 / 20 us = 77.5 mV,
+       about a quarter of full scale, for any coupling time constant well
+       above 20 us. A single pulse with a 200 us time constant leaves an
+       undershoot near 2.5% of full scale by the same estimate, which lasts
+       hundreds of microseconds. The baseline replica cannot correct it,
+       because its DC level is blocked as well. The return row reads only the
+       CSA and drive_inl is measured from rest, so neither sees the shift.
+     - Moves the driver's output baseline at pulse rates that baseline_return
+       allows. No locked row catches it.
+     - Each input capacitor gets a pseudo-resistor matched to the one across
+       its feedback capacitor and scaled so that the DC gain equals the
+       capacitive gain. On the INN side the input network is driven from the baseline replica. The
+       pseudo-resistors are nonlinear, so the match holds only near the
+       baseline, and a chain bench with 50 fC every 20 us must show what is
+       left.
+     - Not built yet (todo:ota:schematic).
+   * - S2
+     - The driver works only with its input and feedback capacitors,
+       pseudo-resistors and a replica of the reset branch, yet the plan signs
+       off only fc_csa, fc_ota and the primitives, and fc_csa has no
+       baseline-reference port. If the network is inside fc_ota, INP and INN
+       are no longer the gates of the pair and the open-loop gain bench cannot
+       drive them. If it is outside, the closed-loop bench must supply it,
+       likely from ideal parts. drive_inl and supply_current would then pass on
+       a bare OTA, while the pseudo-resistors, their parasitics and the
+       replica's current are never laid out, extracted or counted, and the two
+       cells handed over cannot be connected as the plan describes.
+     - Voids drive_inl and supply_current as planned, and blocks the handover
+       of the driver.
+     - A driver cell holds the OTA, the capacitors, the pseudo-resistors and
+       the replica, with its own port table. drive_inl and supply_current run
+       on its extracted netlist, and the open-loop rows on the OTA inside it.
+     - Not built yet (todo:ota:schematic).
+   * - S3
+     - No row or bench measures the stability of the CSA loop, and the plan's
+       rule that the fold pole stays three times above crossover at code 3 is
+       not checked. A ringing CSA can pass every row, because the rise bench
+       times only the first edge, the CR-RC weighting removes the ringing from
+       the noise figure, and the ringing dies long before 20 us. The rows also
+       use only Cd of 5 pF and a 1 pF load. At code 3, gm1 of 5 mS, β of 0.038 and
+       1.2 pF on OUT put the crossover near 158 Mrad/s, so the rule allows a
+       fold pole at 475 Mrad/s. The real load of OUT is the input capacitor of
+       the driver, whose size is not set. With 0.2 pF there OUT carries about
+       0.4 pF, and the crossover reaches 475 Mrad/s. A 2 pF detector, which
+       the sizing comparison also simulates, raises the crossover by another
+       1.7 times. These figures were checked by hand, the last one taking the
+       2.1 pF of gate capacitance that β of 0.038 implies.
+     - Can hide a ringing or unstable CSA behind passing rows.
+     - The CSA loop must keep a phase margin of at least 60 degrees on the
+       extracted netlist at every corner and code, with Cd from 2 to 10 pF and
+       OUT loaded by both the real input capacitance of the driver and 1 pF.
+       The 60 degrees is a design target and not a row of the locked
+       specification. The input capacitor of the driver must be sized before
+       this bench is run.
+     - Not built yet (todo:frontend:schematic).

@@ -1,0 +1,1 @@
+"""Analog primitives and the charge-sensitive front end of ibar-frontcells."""

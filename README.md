@@ -1,0 +1,57 @@
+# ibar-frontcells
+
+Analog primitives in SKY130 for detector front ends, and the charge-sensitive front end that is built from them. Every cell is drawn by a Python generator that writes Magic Tcl, which places devices with the PDK's own device generators (`sky130::*_draw`) and routes them in metal. The same generator writes a SPICE schematic of the cell from its parameters alone, so layout-versus-schematic compares two independent views.
+
+The library today holds differential pairs in two styles, each inside its own cell guard ring.
+
+| cell | device | style | W / L (um) | fingers a side |
+|---|---|---|---|---|
+| fc_pair_id_nfet_w2_l1_f4 | nfet_01v8 | interdigitated, one row, a dummy at each end | 2 / 1 | 4 |
+| fc_pair_cc_nfet_w2_l1_f4 | nfet_01v8 | common-centroid, ABBA over BAAB, a dummy at each row end | 2 / 1 | 4 |
+| fc_pair_id_pfet_w2_l1_f4 | pfet_01v8 | interdigitated, in an n-well with an N-tap ring | 2 / 1 | 4 |
+
+Each pair has the ports DA, DB (drains), GA, GB (gates), S (common source) and the ring nets. An nfet pair sits in a P-tap ring on VSS, which is also the body of its devices. A pfet pair sits in an N-tap ring on VDD (its body) inside a P-tap ring on VSS. Dummies have gate, source and drain on the body net. The parameters of the library are in `frontcells/layout/library.toml`, and `doc/primitives.md` describes the generators.
+
+## Set-up
+
+Two commands, run from the top of the repository:
+
+```
+make        # builds every layout and netlist from source, then runs sign-off on each configuration
+make test   # runs the tests that CI runs
+```
+
+`.ci/run` is what CI runs in a fresh clone. It installs the Debian and Python packages that the project uses, runs `make test`, builds every layout from source, runs `signoff run` on every configuration under `signoff/`, and prints `signoff/pending`.
+
+## Tools
+
+| tool | used for | on the chip machine |
+|---|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, LEF, specification rows, committed views | 1.6c |
+| Magic | device generators, layout, GDS and LEF output | 8.3.629 |
+| Netgen, KLayout | called by signoff for LVS and DRC | 1.5.321, 0.30.8 |
+| ngspice | benches | 45 |
+| sky130A under `$PDK_ROOT` | models, Magic technology and device generators | /opt/pdk |
+| Python 3.11 | generators and tests (numpy, scipy, pandas, matplotlib, jinja2, pytest) | 3.11.7 |
+
+The EDA tools and the PDK are used as they are installed on the chip machine, because Debian serves no Magic package and the project needs these versions. `.ci/run` stops with a clear message when one is missing. The Python packages are installed from PyPI by `pip install -e '.[test]'`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints, and it is not a sign-off.
+
+## Sign-off
+
+| configuration | cells | specification |
+|---|---|---|
+| signoff/primitives.toml | the primitive library | signoff/primitives.limits.toml |
+
+The limits files are copies of the locked specification and are never edited. The committed views in `views/` (SPICE schematics and LEF abstracts) must equal the built ones. After a change to a generator, run `make views` and commit the result.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| frontcells/ | Python package, with layout/ for the generators |
+| signoff/ | sign-off configurations, the locked limits copies and the pending list |
+| views/ | committed SPICE schematics and LEF abstracts of the library, written by `make views` |
+| tests/ | pytest tests, with cases/ for inputs we write and fixtures/ for files from elsewhere |
+| doc/ | design notes and the design review table |
