@@ -19,6 +19,7 @@ test:
 views: layout
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
+	cp build/xschem/*.sym views/xschem/
 
 # generator sweep, DRC and LVS only, outside CI
 SWEEP_CELLS = $(shell sed -n 's/^name = "\(.*\)"/"\1"/p' tests/cases/pair_sweep.toml | paste -sd, -)

@@ -25,11 +25,12 @@ def magicrc():
 
 
 def write_sources(cells, build):
-    for folder in ("tcl", "spice", "mag", "gds", "lef"):
+    for folder in ("tcl", "spice", "xschem", "mag", "gds", "lef"):
         (build / folder).mkdir(parents=True, exist_ok=True)
     for cell in cells:
         (build / "tcl" / f"{cell.name}.tcl").write_text(pair.layout(cell) + "quit -noprompt\n")
         (build / "spice" / f"{cell.name}.spice").write_text(pair.spice(cell))
+        (build / "xschem" / f"{cell.name}.sym").write_text(pair.symbol(cell))
 
 
 def run_magic(name, build, rcfile):

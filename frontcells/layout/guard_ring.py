@@ -33,8 +33,14 @@ def plan_rings(content, kinds_and_nets):
     """Centrelines of the rings around a content box, innermost first."""
     if not kinds_and_nets:
         raise ValueError("a guard ring needs at least one ring")
-    rings = []
     x0, y0, x1, y1 = content
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"content box {content} is empty or reversed")
+    kinds = [kind for kind, _ in kinds_and_nets]
+    if "ntap" in kinds[1:]:
+        # nwell_draw fills the whole ring with n-well, so a ring inside it would sit in the well
+        raise ValueError("an N-tap ring must be the innermost ring")
+    rings = []
     gap = CLEARANCE + TAP_HALF
     for kind, net in kinds_and_nets:
         if kind not in KINDS:

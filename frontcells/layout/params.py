@@ -17,7 +17,8 @@ GRID = 0.01
 FINGERS_MAX = 16
 
 STYLES = ("interdigitated", "common_centroid")
-CELL_NAME = re.compile(r"^fc_[a-z0-9_]+$")
+CELL_NAME = re.compile(r"fc_[a-z0-9_]+")
+FINGER_SUFFIX = "_finger"  # each pair draws its finger into NAME_finger
 
 
 class ParameterError(ValueError):
@@ -62,9 +63,12 @@ def pair_params(params):
     unknown = sorted(set(params) - known)
     if unknown:
         raise ParameterError(f"{params.get('name', '?')}: unknown parameter(s) {', '.join(unknown)}")
+    missing = sorted(known - {"kit"} - set(params))
+    if missing:
+        raise ParameterError(f"{params.get('name', '?')}: parameter(s) {', '.join(missing)} missing")
 
-    name = params.get("name")
-    if not isinstance(name, str) or not CELL_NAME.match(name):
+    name = params["name"]
+    if not isinstance(name, str) or not CELL_NAME.fullmatch(name):
         raise ParameterError(f"cell name {name!r} must match {CELL_NAME.pattern}")
 
     kit = params.get("kit", KIT)
@@ -106,7 +110,9 @@ def load_library(path):
             data = tomllib.load(handle)
     except FileNotFoundError:
         raise ParameterError(f"library file {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
+    except OSError as error:
+        raise ParameterError(f"library file {path} can't be read: {error}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ParameterError(f"library file {path} is not valid TOML: {error}") from None
 
     cells = data.get("pair")
@@ -116,4 +122,7 @@ def load_library(path):
     names = [cell.name for cell in checked]
     if len(set(names)) != len(names):
         raise ParameterError(f"library file {path} names a cell twice")
+    taken = sorted(set(names) & {name + FINGER_SUFFIX for name in names})
+    if taken:
+        raise ParameterError(f"library file {path}: {', '.join(taken)} is the finger cell of another pair")
     return checked

@@ -31,10 +31,11 @@ make test   # runs the tests that CI runs
 | Magic | device generators, layout, GDS and LEF output | 8.3.629 |
 | Netgen, KLayout | called by signoff for LVS and DRC | 1.5.321, 0.30.8 |
 | ngspice | benches | 45 |
+| xschem | symbols of the cells (its netlister is used by a test) | 3.4.7 |
 | sky130A under `$PDK_ROOT` | models, Magic technology and device generators | /opt/pdk |
 | Python 3.11 | generators and tests (numpy, scipy, pandas, matplotlib, jinja2, pytest) | 3.11.7 |
 
-The EDA tools and the PDK are used as they are installed on the chip machine, because Debian serves no Magic package and the project needs these versions. `.ci/run` stops with a clear message when one is missing. The Python packages are installed from PyPI by `pip install -e '.[test]'`.
+The EDA tools and the PDK are used as they are installed on the chip machine, because Debian serves no Magic package here and the project needs these versions. `.ci/run` stops with a clear message when one is missing. The Python packages are installed from PyPI by `pip install -e '.[test]'`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints, and it is not a sign-off.
 
@@ -44,7 +45,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that a configuration
 |---|---|---|
 | signoff/primitives.toml | the primitive library | signoff/primitives.limits.toml |
 
-The limits files are copies of the locked specification and are never edited. The committed views in `views/` (SPICE schematics and LEF abstracts) must equal the built ones. After a change to a generator, run `make views` and commit the result.
+The limits files are copies of the locked specification and are never edited. The committed views in `views/` (SPICE schematics, LEF abstracts and xschem symbols) must equal the built ones. After a change to a generator, run `make views` and commit the result.
 
 ## Repository
 
@@ -52,6 +53,7 @@ The limits files are copies of the locked specification and are never edited. Th
 |---|---|
 | frontcells/ | Python package, with layout/ for the generators |
 | signoff/ | sign-off configurations, the locked limits copies and the pending list |
-| views/ | committed SPICE schematics and LEF abstracts of the library, written by `make views` |
+| views/ | committed SPICE schematics, LEF abstracts and xschem symbols of the library, written by `make views` |
+| benches/ | ngspice testbenches that the sign-off configurations name |
 | tests/ | pytest tests, with cases/ for inputs we write and fixtures/ for files from elsewhere |
 | doc/ | design notes and the design review table |
