@@ -106,9 +106,13 @@ def layout(params):
         sign = -1 if flipped else 1
         gate_start = sign * (finger.top + TRACK_CLEARANCE + TRACK // 2)
         diff_start = sign * (finger.bottom - TRACK_CLEARANCE - TRACK // 2)
+        # the mirrored row takes the B tracks nearer, so both sides get the same wiring
+        swap = {"GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"} if flipped else {}
         for k, net in enumerate(GATE_TRACKS):
+            net = swap.get(net, net)
             row.gate_tracks[net] = Track(net, y + gate_start + sign * k * TRACK_PITCH)
         for k, net in enumerate(DIFF_TRACKS):
+            net = swap.get(net, net)
             row.diff_tracks[net] = Track(net, y + diff_start - sign * k * TRACK_PITCH)
         rows.append(row)
         if not flipped:
