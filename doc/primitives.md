@@ -23,7 +23,14 @@ Routing is the same in both styles. A metal1 stub runs from every gate contact, 
 
 Each port label covers the whole length of one of its tracks. The LEF abstract written by Magic (`lef write -hide`) makes every label a pin and covers the rest of the cell with obstructions. The xschem symbol is a primitive with its pins in the order of the subcircuit, so a testbench that uses it includes the SPICE view of the cell.
 
-The A side always has the nearer gate and drain track, so the routing of GA and DA is shorter than that of GB and DB. The difference is a few femtofarads of wiring (see the pex figures below) and does not touch the devices, which are matched by their placement.
+In one row the A side has the nearer gate and drain tracks. The mirrored row of a common-centroid pair takes the B tracks nearer, so both sides get nearly the same wiring there. An interdigitated pair keeps the difference. The wiring capacitance of the signal nets in the extracted netlists of commit 64726a8:
+
+| cell | GA (fF) | GB (fF) | DA (fF) | DB (fF) |
+|---|---|---|---|---|
+| fc_pair_id_nfet_w2_l1_f4 | 4.61 | 5.61 | 5.52 | 5.67 |
+| fc_pair_cc_nfet_w2_l1_f4 | 8.56 | 8.97 | 8.76 | 8.78 |
+
+The common-centroid pair routes each net twice and joins the rows with metal3, so its nets carry more wiring than those of the interdigitated pair.
 
 ### Parameters
 
@@ -49,15 +56,15 @@ The finger geometry that the routing relies on (diffusion edges, the source and 
 | cell | device | style | W / L (um) | fingers a side | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|---|
 | fc_pair_id_nfet_w2_l1_f4 | nfet_01v8 | interdigitated | 2 / 1 | 4 | 189.3 | 18.8 |
-| fc_pair_cc_nfet_w2_l1_f4 | nfet_01v8 | common-centroid | 2 / 1 | 4 | 283.4 | 29.9 |
+| fc_pair_cc_nfet_w2_l1_f4 | nfet_01v8 | common-centroid | 2 / 1 | 4 | 283.4 | 29.7 |
 | fc_pair_id_pfet_w2_l1_f4 | pfet_01v8 | interdigitated | 2 / 1 | 4 | 287.4 | 49.4 |
-| fc_pair_cc_pfet_w2_l1_f4 | pfet_01v8 | common-centroid | 2 / 1 | 4 | 398.3 | 73.0 |
+| fc_pair_cc_pfet_w2_l1_f4 | pfet_01v8 | common-centroid | 2 / 1 | 4 | 398.3 | 72.9 |
 
-Area and wiring capacitance are the figures of the lvs and pex checks of `signoff run signoff/primitives.toml` at commit 11d009a. All four cells pass drc (the PDK's KLayout deck and Magic's full rules), lvs and pex there.
+Area and wiring capacitance are the figures of the lvs and pex checks of `signoff run signoff/primitives.toml` at commit 64726a8. All four cells pass drc (the PDK's KLayout deck and Magic's full rules), lvs and pex there.
 
 ## Input offset
 
-The pair testbench (`benches/pair_offset.sp`) runs each pair at 10 uA a side into matched ideal loads. An ideal loop of gain 1000 drives GB until the drain voltages are equal, and the offset is V(GB) − V(GA). The table gives the standard deviation over the 40 fixed-seed mismatch samples of signoff, on the extracted netlists, from `signoff sim signoff/primitives.toml pair` at commit 11d009a.
+The pair testbench (`benches/pair_offset.sp`) runs each pair at 10 uA a side into matched ideal loads. An ideal loop of gain 1000 drives GB until the drain voltages are equal, and the offset is V(GB) − V(GA). The table gives the standard deviation over the 40 fixed-seed mismatch samples of signoff, on the extracted netlists, from `signoff sim signoff/primitives.toml pair` at commit 64726a8.
 
 | cell | tt_cold (mV) | tt_hot (mV) |
 |---|---|---|
@@ -70,4 +77,4 @@ The stretch row pair_offset (at most 2 mV) can be judged on one pair only, becau
 
 ## Generator sweep
 
-`make sweep` builds the six pairs of `tests/cases/pair_sweep.toml` (both devices and styles, W from 0.42 to 10 um, L from 0.15 to 4 um, 1 to 16 fingers a side) into `build/sweep` and runs the drc and lvs checks of signoff on them. It is not part of CI. At commit 11d009a all six passed both checks.
+`make sweep` builds the six pairs of `tests/cases/pair_sweep.toml` (both devices and styles, W from 0.42 to 10 um, L from 0.15 to 4 um, 1 to 16 fingers a side) into `build/sweep` and runs the drc and lvs checks of signoff on them. It is not part of CI. At commit 64726a8 all six passed both checks.
