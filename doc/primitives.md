@@ -78,3 +78,24 @@ The stretch row pair_offset (at most 2 mV) can be judged on one pair only, becau
 ## Generator sweep
 
 `make sweep` builds the six pairs of `tests/cases/pair_sweep.toml` (both devices and styles, W from 0.42 to 10 um, L from 0.15 to 4 um, 1 to 16 fingers a side) into `build/sweep` and runs the drc and lvs checks of signoff on them. It is not part of CI. At commit 64726a8 all six passed both checks.
+
+## Run times
+
+`.ci/run` was run in a fresh clone of commit 67474c3 with an empty HOME, held to two of the eight cores of a chip machine by `taskset -c 0,1`. It took 28 s in all.
+
+| step | wall time (s) |
+|---|---|
+| packages (apt and pip) | 11 |
+| tests (`make test`, 301 tests) | 2 |
+| layouts and netlists (`make layout`) | 1 |
+| `signoff run signoff/primitives.toml` | 14 |
+
+| signoff check | wall time (s) |
+|---|---|
+| lock, rebuilt, lef | below 1 each |
+| pex | 2 |
+| lvs | 3 |
+| drc | 7 |
+| spec (pair testbench, 40 mismatch samples at tt_cold) | 13 |
+
+The checks run side by side, so their times add up to more than the run.
