@@ -1,5 +1,7 @@
 """Magic Tcl writer. Coordinates are integers in nm."""
 
+from .mos import KIT_NAME
+
 VIA1 = 260
 VIA2 = 280
 
@@ -55,9 +57,9 @@ class MagicScript:
     def draw_finger(self, cell, finger):
         """One MOS drawn by the kit's generator into a cell of its own."""
         self.new_cell(cell)
-        self.emit(f"set parameters [dict merge [sky130::{finger_kit(finger)}_defaults] "
-                  f"{{{finger.magic_parameters()}}}]")
-        self.emit(f"sky130::{finger_kit(finger)}_draw $parameters")
+        device = KIT_NAME[finger.device]
+        self.emit(f"set parameters [dict merge [sky130::{device}_defaults] {{{finger.magic_parameters()}}}]")
+        self.emit(f"sky130::{device}_draw $parameters")
         self.emit(f"save {cell}")
 
     def place(self, cell, x, y, flipped=False):
@@ -67,7 +69,3 @@ class MagicScript:
     def text(self):
         return "\n".join(self.lines) + "\n"
 
-
-def finger_kit(finger):
-    from .mos import KIT_NAME
-    return KIT_NAME[finger.device]

@@ -46,8 +46,7 @@ def patterns(params):
     fingers = params.fingers
     if params.style == "interdigitated":
         return [["D"] + ["A", "B"] * fingers + ["D"]]
-    quad = ["A", "B", "B", "A"] * fingers
-    top = quad[:fingers]
+    top = (["A", "B", "B", "A"] * fingers)[:fingers]
     swap = {"A": "B", "B": "A"}
     return [["D"] + top + ["D"], ["D"] + [swap[r] for r in top] + ["D"]]
 
@@ -62,7 +61,7 @@ def ports(params):
 
 
 def net_of(role, terminal, body):
-    """terminal 0 gate, 1 source, 2 drain"""
+    """Net of terminal 0 (gate), 1 (source) or 2 (drain) of a finger."""
     if role == "D":
         return body
     return ROLES[role][terminal]
@@ -89,7 +88,7 @@ def layout(params):
     """Magic Tcl that draws the cell, run from build/mag, which writes NAME.mag and ../gds/NAME.gds."""
     finger = Finger(params.device, nm(params.w), nm(params.l))
     body = body_net(params)
-    pitch = params_pitch(finger)
+    pitch = finger_pitch(finger)
     script = MagicScript()
     unit = params.name + FINGER_SUFFIX
 
@@ -156,7 +155,7 @@ def layout(params):
 
     ys = [t.y for t in tracks]
     content = (left, min(ys) - TRACK // 2, right, max(ys) + TRACK // 2)
-    kinds = [("ntap", "VDD"), ("ptap", "VSS")] if params.device == "pfet_01v8" else [("ptap", "VSS")]
+    kinds = [("ntap", body), ("ptap", "VSS")] if params.device == "pfet_01v8" else [("ptap", body)]
     rings = plan_rings(content, kinds)
     body_ring = rings[0]
 
@@ -195,7 +194,6 @@ def layout(params):
         draw_ring(script, ring, index)
         index += 1
 
-    assert body_ring.net == body
     script.comment("write")
     script.emit(f"save {params.name}")
     script.emit(f"gds write ../gds/{params.name}.gds")
@@ -207,7 +205,7 @@ def span(track):
     return min(track.xs) - TRACK_OVERHANG - STUB // 2, max(track.xs) + TRACK_OVERHANG + STUB // 2
 
 
-def params_pitch(finger):
+def finger_pitch(finger):
     return 2 * finger.diff_half_width + DIFF_GAP
 
 
