@@ -10,7 +10,7 @@ The library today holds differential pairs in two styles, each inside its own ce
 | fc_pair_cc_nfet_w2_l1_f4 | nfet_01v8 | common-centroid, ABBA over BAAB, a dummy at each row end | 2 / 1 | 4 |
 | fc_pair_id_pfet_w2_l1_f4 | pfet_01v8 | interdigitated, in an n-well with an N-tap ring | 2 / 1 | 4 |
 
-Each pair has the ports DA, DB (drains), GA, GB (gates), S (common source) and the ring nets. An nfet pair sits in a P-tap ring on VSS, which is also the body of its devices. A pfet pair sits in an N-tap ring on VDD (its body) inside a P-tap ring on VSS. Dummies have gate, source and drain on the body net. The parameters of the library are in `frontcells/layout/library.toml`, and `doc/primitives.md` describes the generators.
+Each pair has the ports DA, DB (drains), GA, GB (gates), S (common source) and the ring nets. An nfet pair sits in a P-tap ring on VSS, which is also the body of its devices. A pfet pair sits in an N-tap ring on VDD (its body) inside a P-tap ring on VSS. Dummies have gate, source and drain on the body net. The parameters of the library are in `frontcells/layout/library.toml`, and the primitives note in `doc/` describes the generators and gives their figures.
 
 ## Set-up
 
