@@ -1,13 +1,8 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from frontcells.layout.guard_ring import (  # noqa: E402
+from frontcells.layout.guard_ring import (
     CLEARANCE, NWELL_BEYOND_TAP, NWELL_TO_PTAP, TAP_HALF, plan_rings)
+
 
 BOXES = {
     "tall": (0, 0, 4000, 9000),

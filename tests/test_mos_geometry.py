@@ -2,15 +2,12 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from frontcells.layout.mos import STRIPE_WIDTH, Finger, nm
 
-from frontcells.layout.mos import STRIPE_WIDTH, Finger, nm  # noqa: E402
 
 SIZES = [(0.42, 0.15), (2, 1), (5, 0.5), (1, 4), (0.43, 0.17), (1.33, 20), (100, 100)]
 DEVICES = ("nfet_01v8", "pfet_01v8")

@@ -1,15 +1,14 @@
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
+from frontcells.layout.params import (
+    FINGERS_MAX, L_MAX, L_MIN, W_MAX, W_MIN, ParameterError, load_library, pair_params)
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-sys.path.insert(0, str(ROOT))
 
-from frontcells.layout.params import (  # noqa: E402
-    FINGERS_MAX, L_MAX, L_MIN, W_MAX, W_MIN, ParameterError, load_library, pair_params)
 
 W_PAST = round(W_MAX + 0.01, 2)
 L_PAST = round(L_MAX + 0.01, 2)

@@ -7,14 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from frontcells.layout import pair
+from frontcells.layout.mos import Finger, nm
+from frontcells.layout.params import FINGERS_MAX, load_library, pair_params
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 LIBRARY = ROOT / "frontcells/layout/library.toml"
-sys.path.insert(0, str(ROOT))
-
-from frontcells.layout import pair  # noqa: E402
-from frontcells.layout.mos import Finger, nm  # noqa: E402
-from frontcells.layout.params import FINGERS_MAX, load_library, pair_params  # noqa: E402
 
 
 def library_cells(path):

@@ -41,8 +41,6 @@ class PairParams:
 
 
 def _number(params, key):
-    if key not in params:
-        raise ParameterError(f"{params.get('name', '?')}: parameter '{key}' is missing")
     value = params[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ParameterError(f"{params.get('name', '?')}: parameter '{key}' must be a number, got {value!r}")
