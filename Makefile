@@ -22,9 +22,11 @@ views: layout
 	cp build/xschem/*.sym views/xschem/
 
 # generator sweep, DRC and LVS only, outside CI
-SWEEP_CELLS = $(shell sed -n 's/^name = "\(.*\)"/"\1"/p' tests/cases/pair_sweep.toml | paste -sd, -)
+SWEEP_FILES = $(wildcard tests/cases/*_sweep.toml)
+SWEEP_CELLS = $(shell sed -n 's/^name = "\(.*\)"/"\1"/p' $(SWEEP_FILES) | paste -sd, -)
 sweep:
-	$(PYTHON) -m frontcells.layout.build --library tests/cases/pair_sweep.toml --build build/sweep --jobs $(JOBS)
+	for file in $(SWEEP_FILES); do \
+	  $(PYTHON) -m frontcells.layout.build --library $$file --build build/sweep --jobs $(JOBS) || exit 1; done
 	printf '%s\n' 'include = "signoff/primitives.limits.toml"' '[library]' 'cells = [$(SWEEP_CELLS)]' \
 	  'layout = "build/sweep/gds/{cell}.gds"' 'schematic = "build/sweep/spice/{cell}.spice"' > build/sweep/sweep.toml
 	signoff run build/sweep/sweep.toml --only drc,lvs -v

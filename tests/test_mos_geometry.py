@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from frontcells.layout.mos import STRIPE_WIDTH, Finger, nm
+from tests.parse import bounds, read_mag
 
 
 SIZES = [(0.42, 0.15), (2, 1), (5, 0.5), (1, 4), (0.43, 0.17), (1.33, 20), (100, 100)]
@@ -36,30 +37,7 @@ def magicrc():
     return path, None
 
 
-# MAG READER
-
-def read_mag(path):
-    """Rectangles by layer, in nm."""
-    unit = 10  # Magic leaves out the magscale line when the cell fits the 10 nm grid
-    layers = {}
-    layer = None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "magscale":
-            unit = 10 * int(words[1]) // int(words[2])
-        elif line.startswith("<<"):
-            match = re.fullmatch(r"<< (\w+) >>", line.strip())
-            layer = match.group(1) if match else None
-        elif words[0] == "rect" and layer:
-            layers.setdefault(layer, []).append(tuple(unit * int(value) for value in words[1:5]))
-    return layers
-
-
-def bounds(rects):
-    return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
-
+# SHAPES
 
 def touches(a, b):
     return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]

@@ -204,7 +204,7 @@ def test_loads_extra_cases():
 
 @pytest.mark.parametrize("file, fragment", [
     ("library_garbled.toml", "not valid TOML"),
-    ("library_no_pair.toml", "no \\[\\[pair\\]\\] entries"),
+    ("library_no_pair.toml", "unknown table\\(s\\) cell"),
     ("library_duplicate.toml", "names a cell twice"),
     ("library_bad_entry.toml", "even finger count"),
 ])
@@ -219,10 +219,10 @@ def test_rejects_missing_library(tmp_path):
 
 
 @pytest.mark.parametrize("text, fragment", [
-    ("", "no \\[\\[pair\\]\\] entries"),
-    ("pair = []\n", "no \\[\\[pair\\]\\] entries"),
-    ("pair = \"fc_pair_test\"\n", "no \\[\\[pair\\]\\] entries"),
-    ("[pair]\nname = \"fc_pair_test\"\n", "no \\[\\[pair\\]\\] entries"),
+    ("", "holds no cell"),
+    ("pair = []\n", "holds no cell"),
+    ("pair = \"fc_pair_test\"\n", "must be an array of tables"),
+    ("[pair]\nname = \"fc_pair_test\"\n", "must be an array of tables"),
     ("pair = [1, 2]\n", "must be a table"),
     ("[[pair]]\nname = \"fc_pair_test\"\nw = 2.0\nw = 3.0\n", "not valid TOML"),
     ("[[pair]]\nname = \"fc_pair_test\"\nw = 2u\n", "not valid TOML"),

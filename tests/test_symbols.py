@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from frontcells.layout import pair
+from frontcells.layout.build import GENERATORS
 from frontcells.layout.params import load_library
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,13 +49,15 @@ def xschem_netlist(folder, cell, symbol_text):
 
 @pytest.mark.parametrize("cell", LIBRARY, ids=lambda cell: cell.name)
 def test_symbol_pins_follow_subcircuit(cell, tmp_path):
-    text = xschem_netlist(tmp_path, cell.name, pair.symbol(cell))
+    generator = GENERATORS[type(cell)]
+    text = xschem_netlist(tmp_path, cell.name, generator.symbol(cell))
     instance = next(line for line in text.splitlines() if line.startswith("x1 "))
-    assert instance.split() == ["x1"] + [f"net_{name}" for name in pair.ports(cell)] + [cell.name]
+    assert instance.split() == ["x1"] + [f"net_{name}" for name in generator.ports(cell)] + [cell.name]
     assert not [line for line in text.splitlines() if line.lower().startswith(".subckt")]
 
 
 def test_symbol_pins_are_distinct_points():
     for cell in LIBRARY:
-        points = [(x, y) for _, _, x, y in pins(pair.symbol(cell))]
-        assert len(points) == len(set(points)) == len(pair.ports(cell))
+        generator = GENERATORS[type(cell)]
+        points = [(x, y) for _, _, x, y in pins(generator.symbol(cell))]
+        assert len(points) == len(set(points)) == len(generator.ports(cell))

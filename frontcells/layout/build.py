@@ -7,11 +7,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import pair
-from .params import ParameterError, load_library
+from . import capbank, mirror, pair
+from .params import CapbankParams, MirrorParams, PairParams, ParameterError, load_library
 
 LIBRARY = Path(__file__).with_name("library.toml")
 MAGIC_TIMEOUT = 300
+GENERATORS = {PairParams: pair, MirrorParams: mirror, CapbankParams: capbank}
 
 
 def magicrc():
@@ -28,9 +29,10 @@ def write_sources(cells, build):
     for folder in ("tcl", "spice", "xschem", "mag", "gds", "lef"):
         (build / folder).mkdir(parents=True, exist_ok=True)
     for cell in cells:
-        (build / "tcl" / f"{cell.name}.tcl").write_text(pair.layout(cell) + "quit -noprompt\n")
-        (build / "spice" / f"{cell.name}.spice").write_text(pair.spice(cell))
-        (build / "xschem" / f"{cell.name}.sym").write_text(pair.symbol(cell))
+        generator = GENERATORS[type(cell)]
+        (build / "tcl" / f"{cell.name}.tcl").write_text(generator.layout(cell) + "quit -noprompt\n")
+        (build / "spice" / f"{cell.name}.spice").write_text(generator.spice(cell))
+        (build / "xschem" / f"{cell.name}.sym").write_text(generator.symbol(cell))
 
 
 def run_magic(name, build, rcfile):

@@ -74,3 +74,9 @@ def draw_ring(script, ring, port_index):
 
     use = "power" if ring.net == "VDD" else "ground"
     script.port(ring.net, "m1", x0 - h, y0 - h, x1 + h, y0 + h, port_index, use=use)
+
+
+def draw_rings(script, rings, first_index):
+    """Every ring, innermost first, with port indices from first_index on."""
+    for index, ring in enumerate(rings, start=first_index):
+        draw_ring(script, ring, index)

@@ -66,6 +66,13 @@ class MagicScript:
         self.box(x, y, x, y)
         self.emit(f"getcell {cell}{' v' if flipped else ''} child 0 0")
 
+    def write_cell(self, name):
+        """Saves the cell and writes its GDS and its LEF abstract, every label a pin."""
+        self.comment("write")
+        self.emit(f"save {name}")
+        self.emit(f"gds write ../gds/{name}.gds")
+        self.emit(f"lef write ../lef/{name}.lef -hide")
+
     def text(self):
         return "\n".join(self.lines) + "\n"
 

@@ -1,45 +1,20 @@
 """Differential pairs: interdigitated in one row, or common-centroid in two rows."""
 
-from dataclasses import dataclass, field
-
-from .guard_ring import draw_ring, plan_rings
+from .guard_ring import plan_rings
 from .magic import MagicScript
 from .mos import KIT_NAME, Finger, nm
 from .params import FINGER_SUFFIX
-
-# ROUTING GEOMETRY (nm)
-DIFF_GAP = 340  # between the diffusions of neighbouring fingers
-STUB = 260  # vertical metal1 from a finger to its track
-TRACK = 360  # horizontal metal2
-TRACK_PITCH = 600
-TRACK_CLEARANCE = 400  # from the finger's outline to the first track
-TRACK_OVERHANG = 180
-STRAP = 340  # vertical metal3 that joins the tracks of two rows
-STRAP_PITCH = 640
-STRAP_CLEARANCE = 600
+from .rows import BODY, RowPlan, draw_tracks, finish_cell, place_rows
+from .symbol import primitive_symbol
 
 ROLES = {
     "A": ("GA", "S", "DA"),
     "B": ("GB", "S", "DB"),
 }
-GATE_TRACKS = ("GA", "GB", "BODY")
-DIFF_TRACKS = ("S", "DA", "DB", "BODY")
-
-
-@dataclass
-class Track:
-    net: str
-    y: int
-    xs: list = field(default_factory=list)
-
-
-@dataclass
-class Row:
-    pattern: list
-    y: int
-    flipped: bool
-    gate_tracks: dict = field(default_factory=dict)
-    diff_tracks: dict = field(default_factory=dict)
+GATE_TRACKS = ("GA", "GB", BODY)
+DIFF_TRACKS = ("S", "DA", "DB", BODY)
+# the mirrored row takes the B tracks nearer, so both sides get the same wiring
+SWAP = {"GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"}
 
 
 def patterns(params):
@@ -88,7 +63,6 @@ def layout(params):
     """Magic Tcl that draws the cell, run from build/mag, which writes NAME.mag and ../gds/NAME.gds."""
     finger = Finger(params.device, nm(params.w), nm(params.l))
     body = body_net(params)
-    pitch = finger_pitch(finger)
     script = MagicScript()
     unit = params.name + FINGER_SUFFIX
 
@@ -96,153 +70,27 @@ def layout(params):
     script.draw_finger(unit, finger)
     script.new_cell(params.name)
 
-    # ROWS AND TRACKS
-    rows = []
-    y = 0
+    plans = []
     for index, pattern in enumerate(patterns(params)):
-        flipped = index % 2 == 1
-        row = Row(pattern, y, flipped)
-        sign = -1 if flipped else 1
-        gate_start = sign * (finger.top + TRACK_CLEARANCE + TRACK // 2)
-        diff_start = sign * (finger.bottom - TRACK_CLEARANCE - TRACK // 2)
-        # the mirrored row takes the B tracks nearer, so both sides get the same wiring
-        swap = {"GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"} if flipped else {}
-        for k, net in enumerate(GATE_TRACKS):
-            net = swap.get(net, net)
-            row.gate_tracks[net] = Track(net, y + gate_start + sign * k * TRACK_PITCH)
-        for k, net in enumerate(DIFF_TRACKS):
-            net = swap.get(net, net)
-            row.diff_tracks[net] = Track(net, y + diff_start - sign * k * TRACK_PITCH)
-        rows.append(row)
-        if not flipped:
-            # the next row is flipped, and its farthest diffusion track sits one pitch below ours
-            last = row.diff_tracks[DIFF_TRACKS[-1]].y
-            y = last - len(DIFF_TRACKS) * TRACK_PITCH + finger.bottom - TRACK_CLEARANCE - TRACK // 2
+        swap = SWAP if index == 1 else {}
+        plans.append(RowPlan(unit, finger, tuple(pattern), ROLES,
+                             tuple(swap.get(net, net) for net in GATE_TRACKS),
+                             tuple(swap.get(net, net) for net in DIFF_TRACKS)))
+    placed = place_rows(script, plans)
 
-    # FINGERS AND STUBS
-    script.comment("fingers and stubs")
-    half = STUB // 2
-    for row in rows:
-        sign = -1 if row.flipped else 1
-        for i, role in enumerate(row.pattern):
-            x = i * pitch
-            script.place(unit, x, row.y, row.flipped)
-            gate = row.gate_tracks["BODY" if role == "D" else ROLES[role][0]]
-            y_from = row.y + sign * finger.gate_m1_bottom
-            script.paint("m1", x - half, y_from, x + half, gate.y + sign * TRACK // 2)
-            script.via1(x, gate.y)
-            gate.xs.append(x)
-            for terminal, offset in zip((1, 2), finger.stripe_x):
-                net = "BODY" if role == "D" else ROLES[role][terminal]
-                track = row.diff_tracks[net]
-                xs = x + offset
-                y_mid = row.y + sign * (finger.diff_bottom + finger.diff_top) // 2
-                script.paint("m1", xs - half, y_mid, xs + half, track.y - sign * TRACK // 2)
-                script.via1(xs, track.y)
-                track.xs.append(xs)
-
-    left = -finger.half_width
-    right = (len(rows[0].pattern) - 1) * pitch + finger.half_width
-    tracks = [t for row in rows for t in list(row.gate_tracks.values()) + list(row.diff_tracks.values())]
-
-    # STRAPS BETWEEN ROWS
-    straps = {}
-    if len(rows) > 1:
-        joined = [net for net in GATE_TRACKS + DIFF_TRACKS if net != "BODY"]
-        for k, net in enumerate(joined):
-            straps[net] = left - STRAP_CLEARANCE - STRAP // 2 - k * STRAP_PITCH
-        left = min(straps.values()) - STRAP // 2 - STRAP_CLEARANCE
-
-    ys = [t.y for t in tracks]
-    content = (left, min(ys) - TRACK // 2, right, max(ys) + TRACK // 2)
     kinds = [("ntap", body), ("ptap", "VSS")] if params.device == "pfet_01v8" else [("ptap", body)]
-    rings = plan_rings(content, kinds)
-    body_ring = rings[0]
+    rings = plan_rings(placed.content(), kinds)
+    draw_tracks(script, placed, rings[0])
 
-    script.comment("tracks")
-    for track in tracks:
-        if track.net == "BODY":
-            x0, x1 = body_ring.x0, body_ring.x1
-        else:
-            x0, x1 = span(track)
-            if track.net in straps:
-                x0 = straps[track.net] - STRAP // 2 - TRACK_OVERHANG
-        script.paint("m2", x0, track.y - TRACK // 2, x1, track.y + TRACK // 2)
-        if track.net == "BODY":
-            for x in (x0, x1):
-                script.via1(x, track.y)
-        elif track.net in straps:
-            script.via2(straps[track.net], track.y)
-
-    for net, x in straps.items():
-        ends = [t.y for t in tracks if t.net == net]
-        script.paint("m3", x - STRAP // 2, min(ends) - TRACK // 2, x + STRAP // 2, max(ends) + TRACK // 2)
-
-    # PORTS
-    script.comment("ports")
-    index = 1
-    for net in ports(params):
-        if net in ("VDD", "VSS"):
-            continue
-        track = next(t for t in tracks if t.net == net)
-        x0, x1 = span(track)
-        direction = "input" if net.startswith("G") else "inout"
-        script.port(net, "m2", x0, track.y - TRACK // 2, x1, track.y + TRACK // 2, index, direction)
-        index += 1
-
-    for ring in rings:
-        draw_ring(script, ring, index)
-        index += 1
-
-    script.comment("write")
-    script.emit(f"save {params.name}")
-    script.emit(f"gds write ../gds/{params.name}.gds")
-    script.emit(f"lef write ../lef/{params.name}.lef -hide")
-    return script.text()
-
-
-def span(track):
-    return min(track.xs) - TRACK_OVERHANG - STUB // 2, max(track.xs) + TRACK_OVERHANG + STUB // 2
-
-
-def finger_pitch(finger):
-    return 2 * finger.diff_half_width + DIFF_GAP
+    signals = [net for net in ports(params) if net not in ("VDD", "VSS")]
+    return finish_cell(script, placed, signals, ("GA", "GB"), rings, params.name)
 
 
 def symbol(params):
-    """xschem symbol of the cell, with its pins in the order of the subcircuit.
-
-    The symbol is a primitive, so xschem never writes an empty subcircuit over
-    the SPICE view, which the testbench includes.
-    """
-    names = ports(params)
+    """xschem symbol of the cell, with its pins in the order of the subcircuit."""
     places = {
         "GA": (-120, -20, "in"), "GB": (-120, 20, "in"),
         "DA": (120, -20, "inout"), "DB": (120, 20, "inout"),
         "S": (-20, 80, "inout"), "VSS": (20, 80, "inout"), "VDD": (0, -80, "inout"),
     }
-    lines = [
-        "v {xschem version=3.4.5 file_version=1.2}",
-        "G {}",
-        "K {type=primitive",
-        'format="@name @pinlist @symname"',
-        'template="name=x1"',
-        "}",
-        "V {}", "S {}", "E {}",
-        "L 4 -80 -50 80 -50 {}", "L 4 80 -50 80 50 {}", "L 4 80 50 -80 50 {}", "L 4 -80 50 -80 -50 {}",
-        "T {@symname} -75 -45 0 0 0.2 0.2 {}",
-        "T {@name} -75 -75 0 0 0.2 0.2 {}",
-    ]
-    for number, name in enumerate(names, start=1):
-        x, y, direction = places[name]
-        if abs(x) > 80:
-            edge = 80 if x > 0 else -80
-            lines.append(f"L 4 {edge} {y} {x} {y} {{}}")
-            lines.append(f"T {{{name}}} {edge - 30 if x > 0 else edge + 5} {y - 15} 0 0 0.15 0.15 {{}}")
-        else:
-            edge = 50 if y > 0 else -50
-            lines.append(f"L 4 {x} {edge} {x} {y} {{}}")
-            lines.append(f"T {{{name}}} {x - 10} {edge - 20 if y > 0 else edge + 5} 0 0 0.15 0.15 {{}}")
-        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} "
-                     f"{{name={name} dir={direction} sim_pinnumber={number}}}")
-    return "\n".join(lines) + "\n"
+    return primitive_symbol(ports(params), places)

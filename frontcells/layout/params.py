@@ -19,6 +19,7 @@ FINGERS_MAX = 16
 STYLES = ("interdigitated", "common_centroid")
 CELL_NAME = re.compile(r"fc_[a-z0-9_]+")
 FINGER_SUFFIX = "_finger"  # each pair draws its finger into NAME_finger
+UNIT_SUFFIXES = (FINGER_SUFFIX, "_unit", "_cascode")  # subcells that the generators add
 
 
 class ParameterError(ValueError):
@@ -55,23 +56,7 @@ def _on_grid(value):
 
 def pair_params(params):
     """Checks one pair parameter set (a dict) and returns it as PairParams."""
-    if not isinstance(params, dict):
-        raise ParameterError(f"a parameter set must be a table, got {type(params).__name__}")
-    known = {"name", "style", "device", "w", "l", "fingers", "kit"}
-    unknown = sorted(set(params) - known)
-    if unknown:
-        raise ParameterError(f"{params.get('name', '?')}: unknown parameter(s) {', '.join(unknown)}")
-    missing = sorted(known - {"kit"} - set(params))
-    if missing:
-        raise ParameterError(f"{params.get('name', '?')}: parameter(s) {', '.join(missing)} missing")
-
-    name = params["name"]
-    if not isinstance(name, str) or not CELL_NAME.fullmatch(name):
-        raise ParameterError(f"cell name {name!r} must match {CELL_NAME.pattern}")
-
-    kit = params.get("kit", KIT)
-    if kit != KIT:
-        raise ParameterError(f"{name}: kit {kit!r} is not supported, only {KIT}")
+    name, kit = _check_keys(params, ("name", "style", "device", "w", "l", "fingers", "kit"))
 
     style = params.get("style")
     if style not in STYLES:
@@ -101,8 +86,182 @@ def pair_params(params):
     return PairParams(name, style, device, round(w, 2), round(l, 2), fingers, kit)
 
 
+# MIRROR LIMITS
+UNITS_MAX = 16
+RATIO = re.compile(r"(\d+):(\d+)")
+
+
+@dataclass(frozen=True)
+class MirrorParams:
+    name: str
+    style: str
+    device: str
+    w: float
+    l: float
+    cascode_w: float
+    cascode_l: float
+    ratio: str
+    kit: str = KIT
+
+    @property
+    def units(self):
+        """Unit devices of the input and of the output side."""
+        match = RATIO.fullmatch(self.ratio)
+        return int(match.group(1)), int(match.group(2))
+
+    @property
+    def gain(self):
+        inputs, outputs = self.units
+        return outputs / inputs
+
+
+# MIM LIMITS (um), from the kit's cap_mim_m3_1 generator
+MIM_MIN = 2.0
+MIM_MAX = 30.0
+GROUP_UNITS_MAX = 16
+COLUMNS_MAX = 16
+DUMMY_RINGS_MAX = 2
+NET_NAME = re.compile(r"[A-Z][A-Z0-9_]*")
+RESERVED_NETS = ("TOP", "VSS", "VDD")
+MIM_TRACK_PITCH = 0.5  # bottom-plate tracks under a row of units
+MIM_TRACK_INSET = 0.25  # from the capacitor's edge to the outermost track centre
+
+
+def mim_track_room(unit_l):
+    """Bottom-plate tracks that fit under one row of units of height unit_l (um)."""
+    return math.floor((unit_l - 2 * MIM_TRACK_INSET) / MIM_TRACK_PITCH + 1e-9) + 1
+
+
+@dataclass(frozen=True)
+class CapbankParams:
+    name: str
+    unit_w: float
+    unit_l: float
+    groups: tuple  # (net, units) in port order
+    columns: int
+    dummy_net: str
+    dummy_rings: int
+    kit: str = KIT
+
+    @property
+    def active_units(self):
+        return sum(units for _, units in self.groups)
+
+    @property
+    def rows(self):
+        return -(-self.active_units // self.columns)
+
+
+def _check_keys(params, known, optional=("kit",)):
+    if not isinstance(params, dict):
+        raise ParameterError(f"a parameter set must be a table, got {type(params).__name__}")
+    unknown = sorted(set(params) - set(known))
+    if unknown:
+        raise ParameterError(f"{params.get('name', '?')}: unknown parameter(s) {', '.join(unknown)}")
+    missing = sorted(set(known) - set(optional) - set(params))
+    if missing:
+        raise ParameterError(f"{params.get('name', '?')}: parameter(s) {', '.join(missing)} missing")
+    name = params["name"]
+    if not isinstance(name, str) or not CELL_NAME.fullmatch(name):
+        raise ParameterError(f"cell name {name!r} must match {CELL_NAME.pattern}")
+    kit = params.get("kit", KIT)
+    if kit != KIT:
+        raise ParameterError(f"{name}: kit {kit!r} is not supported, only {KIT}")
+    return name, kit
+
+
+def _integer(params, key, low, high):
+    value = params[key]
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParameterError(f"{params['name']}: {key} must be an integer, got {value!r}")
+    if not low <= value <= high:
+        raise ParameterError(f"{params['name']}: {key} {value} is outside {low} to {high}")
+    return value
+
+
+def _size(params, key, low, high):
+    value = _number(params, key)
+    if not low <= value <= high:
+        raise ParameterError(f"{params['name']}: {key} {value} um is outside {low} to {high} um")
+    if not _on_grid(value):
+        raise ParameterError(f"{params['name']}: {key} must be a multiple of {GRID} um")
+    return round(value, 2)
+
+
+def mirror_params(params):
+    """Checks one cascoded-mirror parameter set (a dict) and returns it as MirrorParams."""
+    known = ("name", "style", "device", "w", "l", "cascode_w", "cascode_l", "ratio", "kit")
+    name, kit = _check_keys(params, known)
+
+    style = params["style"]
+    if style not in STYLES:
+        raise ParameterError(f"{name}: style {style!r} is not one of {', '.join(STYLES)}")
+    device = params["device"]
+    if device not in DEVICES:
+        raise ParameterError(f"{name}: device {device!r} is not one of {', '.join(DEVICES)}")
+
+    w = _size(params, "w", W_MIN, W_MAX)
+    l = _size(params, "l", L_MIN, L_MAX)
+    cascode_w = _size(params, "cascode_w", W_MIN, W_MAX)
+    cascode_l = _size(params, "cascode_l", L_MIN, L_MAX)
+
+    ratio = params["ratio"]
+    match = RATIO.fullmatch(ratio) if isinstance(ratio, str) else None
+    if not match:
+        raise ParameterError(f"{name}: ratio {ratio!r} must be written as 1:N or N:1")
+    inputs, outputs = int(match.group(1)), int(match.group(2))
+    if min(inputs, outputs) != 1 or not 1 <= max(inputs, outputs) <= UNITS_MAX:
+        raise ParameterError(f"{name}: ratio {ratio} must be 1:N or N:1 with N from 1 to {UNITS_MAX}")
+    if style == "common_centroid" and inputs % 2 and outputs % 2 and inputs + outputs > 1:
+        raise ParameterError(f"{name}: a common-centroid mirror in one row needs an even unit count "
+                             f"on one side, got {ratio}")
+
+    return MirrorParams(name, style, device, w, l, cascode_w, cascode_l, f"{inputs}:{outputs}", kit)
+
+
+def capbank_params(params):
+    """Checks one MiM array parameter set (a dict) and returns it as CapbankParams."""
+    known = ("name", "unit_w", "unit_l", "groups", "columns", "dummy_net", "dummy_rings", "kit")
+    name, kit = _check_keys(params, known)
+
+    unit_w = _size(params, "unit_w", MIM_MIN, MIM_MAX)
+    unit_l = _size(params, "unit_l", MIM_MIN, MIM_MAX)
+
+    groups = params["groups"]
+    if not isinstance(groups, dict) or not groups:
+        raise ParameterError(f"{name}: groups must be a table of net = units, got {groups!r}")
+    dummy_net = params["dummy_net"]
+    if not isinstance(dummy_net, str) or not NET_NAME.fullmatch(dummy_net) or dummy_net in ("TOP", "VDD"):
+        raise ParameterError(f"{name}: dummy_net {dummy_net!r} must match {NET_NAME.pattern} "
+                             f"and be neither TOP nor VDD")
+    checked = []
+    for net, units in groups.items():
+        if not isinstance(net, str) or not NET_NAME.fullmatch(net) or net in RESERVED_NETS or net == dummy_net:
+            raise ParameterError(f"{name}: group net {net!r} must match {NET_NAME.pattern} and be none of "
+                                 f"{', '.join(RESERVED_NETS)} or the dummy net")
+        if isinstance(units, bool) or not isinstance(units, int) or not 1 <= units <= GROUP_UNITS_MAX:
+            raise ParameterError(f"{name}: group {net} must have 1 to {GROUP_UNITS_MAX} units, got {units!r}")
+        checked.append((net, units))
+    room = mim_track_room(unit_l)
+    if len(checked) + 1 > room:
+        raise ParameterError(f"{name}: {len(checked)} groups and the dummy net need {len(checked) + 1} tracks "
+                             f"under a row, and unit_l {unit_l} um leaves room for {room}")
+
+    columns = _integer(params, "columns", 1, COLUMNS_MAX)
+    dummy_rings = params["dummy_rings"]
+    if isinstance(dummy_rings, int) and not isinstance(dummy_rings, bool) and dummy_rings < 1:
+        raise ParameterError(f"{name}: no dummy ring, an array needs at least one ring of dummy units, "
+                             f"got dummy_rings {dummy_rings}")
+    dummy_rings = _integer(params, "dummy_rings", 1, DUMMY_RINGS_MAX)
+
+    return CapbankParams(name, unit_w, unit_l, tuple(checked), columns, dummy_net, dummy_rings, kit)
+
+
+CHECKERS = {"pair": pair_params, "mirror": mirror_params, "capbank": capbank_params}
+
+
 def load_library(path):
-    """Reads the library file and returns its checked parameter sets."""
+    """Reads the library file and returns the checked parameter sets of every cell."""
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
@@ -113,14 +272,23 @@ def load_library(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ParameterError(f"library file {path} is not valid TOML: {error}") from None
 
-    cells = data.get("pair")
-    if not isinstance(cells, list) or not cells:
-        raise ParameterError(f"library file {path} has no [[pair]] entries")
-    checked = [pair_params(cell) for cell in cells]
+    unknown = sorted(set(data) - set(CHECKERS))
+    if unknown:
+        raise ParameterError(f"library file {path}: unknown table(s) {', '.join(unknown)}, "
+                             f"expected {', '.join(CHECKERS)}")
+    checked = []
+    for kind, check in CHECKERS.items():
+        entries = data.get(kind, [])
+        if not isinstance(entries, list):
+            raise ParameterError(f"library file {path}: {kind} must be an array of tables ([[{kind}]])")
+        checked += [check(entry) for entry in entries]
+    if not checked:
+        raise ParameterError(f"library file {path} holds no cell")
+
     names = [cell.name for cell in checked]
     if len(set(names)) != len(names):
         raise ParameterError(f"library file {path} names a cell twice")
-    taken = sorted(set(names) & {name + FINGER_SUFFIX for name in names})
+    taken = sorted(set(names) & {name + suffix for name in names for suffix in UNIT_SUFFIXES})
     if taken:
-        raise ParameterError(f"library file {path}: {', '.join(taken)} is the finger cell of another pair")
+        raise ParameterError(f"library file {path}: {', '.join(taken)} is the unit cell of another cell")
     return checked

@@ -47,6 +47,41 @@ The upper limits are the largest model bins of the PDK (lmax and wmax of 100 um 
 
 The finger geometry that the routing relies on (diffusion edges, the source and drain stripes, the gate contact) is kept as offsets in `frontcells/layout/mos.py`, read from the output of Magic's generator. A test draws fingers of both devices at four sizes in Magic and compares.
 
+## Cascoded mirrors
+
+A mirror cell holds 1 + N unit devices and as many cascodes, for a ratio of 1:N or N:1 (N from 1 to 16). The units sit in the upper row and their cascodes in the lower row, which is mirrored and centred under it, so every unit has its own cascode and both sides run at the same current density. Both rows follow the same order with a dummy at each end.
+
+| style | order of the units (1:4 as example) |
+|---|---|
+| common_centroid | symmetric about the middle of the row, the odd side in the middle (OO R OO); needs an even unit count on one side |
+| interdigitated | the smaller side spread evenly over the row (the same OO R OO at 1:4, O R at 1:1) |
+
+The routing is that of the pairs. The upper row has the gate tracks G and body and the diffusion tracks XR, XO (the unit drains) and body, and the unit sources go to the body track. The lower row has VC and body on its gate side and IN, OUT, XR, XO and body on its diffusion side. XR and XO are joined between the rows by metal3 straps.
+
+| port | layer | function |
+|---|---|---|
+| IN | metal2 track | input, the drains of the input-side cascodes |
+| OUT | metal2 track | output, the drains of the output-side cascodes |
+| G | metal2 track | gates of the unit devices |
+| VC | metal2 track | gates of the cascodes |
+| VSS | metal1, P-tap ring | substrate, and source and body of an nfet mirror |
+| VDD | metal1, N-tap ring | n-well, source and body of a pfet mirror (pfet mirrors only) |
+
+G is not tied to IN inside the cell, so the user can connect it directly or through a filter (the M2 bias of the front end needs a filtered gate). With G on IN and VC biased from outside the cell, the mirror is a wide-swing cascode.
+
+| parameter | values |
+|---|---|
+| name, style, device, kit | as for the pairs |
+| w, l | unit device, 0.42 to 100 um and 0.15 to 100 um on a 0.01 um grid |
+| cascode_w, cascode_l | cascode device, same limits |
+| ratio | "1:N" or "N:1", N from 1 to 16, input side first |
+
+### Ratio
+
+The mirror testbench (`benches/mirror_ratio.sp`) runs each mirror with G on IN and VC 0.3 V from G toward the far rail. It first sweeps OUT over the supply and finds the edge of the output range, where the output current leaves a 1% band of its value at half the supply. OUT is then held in the middle of the range, and the ratio error is the output over the input current against N. The unit current is 5 uA for the nfet mirrors and 2 uA for the pfet mirror, which puts the W 2 um, L 2 um units in moderate inversion.
+
+{MIRROR_TABLE}
+
 ## Guard rings
 
 `frontcells/layout/guard_ring.py` draws rings around any content box, innermost first. A P-tap ring is drawn by `sky130::subconn_guard_draw` and an N-tap ring with its n-well by `sky130::nwell_draw`, both on a centreline 0.785 um outside the content. The generator adds a continuous metal1 ring over the local interconnect, joined by mcon strips along each side. A P-tap ring outside an N-tap ring keeps 1 um from the n-well edge.
