@@ -8,10 +8,10 @@ the schematic sketch described in the plan, section Budgets. S1 to S3 are the
 cases of the second review, also found by reading. None of them has been
 simulated in this repository.
 
-The repository holds the guard-ring generator, the two differential-pair
-generators and their library of pair instances. No front end, driver, bench,
-sizing code, layout rule script or planted fault exists yet, so most rows name
-the pending-list step that will cover them. The last column is updated when that
+The repository holds the guard-ring generator, the differential-pair,
+cascoded-mirror and MiM-array generators, their library and the benches of the
+primitives. No front end, driver, sizing code, layout rule script or planted
+fault exists yet, so most rows name the pending-list step that will cover them. The last column is updated when that
 test or run is in CI.
 
 Design review of the plan

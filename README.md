@@ -2,15 +2,21 @@
 
 Analog primitives in SKY130 for detector front ends, and the charge-sensitive front end that is built from them. Every cell is drawn by a Python generator that writes Magic Tcl, which places devices with the PDK's own device generators (`sky130::*_draw`) and routes them in metal. The same generator writes a SPICE schematic of the cell from its parameters alone, so layout-versus-schematic compares two independent views.
 
-The library today holds differential pairs in two styles, each inside its own cell guard ring.
+The library holds differential pairs, cascoded current mirrors and MiM capacitor arrays, each inside its own cell guard ring.
 
-| cell | device | style | W / L (um) | fingers a side |
+| cell | kind | device | style | sizes (um) |
 |---|---|---|---|---|
-| fc_pair_id_nfet_w2_l1_f4 | nfet_01v8 | interdigitated, one row, a dummy at each end | 2 / 1 | 4 |
-| fc_pair_cc_nfet_w2_l1_f4 | nfet_01v8 | common-centroid, ABBA over BAAB, a dummy at each row end | 2 / 1 | 4 |
-| fc_pair_id_pfet_w2_l1_f4 | pfet_01v8 | interdigitated, in an n-well with an N-tap ring | 2 / 1 | 4 |
+| fc_pair_id_nfet_w2_l1_f4 | differential pair | nfet_01v8 | interdigitated, one row, a dummy at each end | W 2, L 1, 4 fingers a side |
+| fc_pair_cc_nfet_w2_l1_f4 | differential pair | nfet_01v8 | common-centroid, ABBA over BAAB, a dummy at each row end | W 2, L 1, 4 fingers a side |
+| fc_pair_id_pfet_w2_l1_f4 | differential pair | pfet_01v8 | interdigitated, in an n-well with an N-tap ring | W 2, L 1, 4 fingers a side |
+| fc_pair_cc_pfet_w2_l1_f4 | differential pair | pfet_01v8 | common-centroid, in an n-well with an N-tap ring | W 2, L 1, 4 fingers a side |
+| fc_mirror_cc_pfet_w2_l2_1to10 | cascoded mirror 1:10 | pfet_01v8 | common-centroid, in an n-well with an N-tap ring | unit W 2, L 2; cascode W 2, L 0.5 |
+| fc_mirror_cc_nfet_w2_l2_1to4 | cascoded mirror 1:4 | nfet_01v8 | common-centroid | unit W 2, L 2; cascode W 2, L 0.5 |
+| fc_mirror_id_nfet_w2_l2_1to1 | cascoded mirror 1:1 | nfet_01v8 | interdigitated | unit W 2, L 2; cascode W 2, L 0.5 |
+| fc_capbank_cf4_b1_b2_inj1 | MiM array for the front end | cap_mim_m3_1 | CF0 4 units, B0 1, B1 2, INJ 1, one ring of dummy units | unit 4.3 x 4.3 |
+| fc_capbank_b1_b2_b4 | binary MiM array | cap_mim_m3_1 | B0 1 unit, B1 2, B2 4, one ring of dummy units | unit 4.3 x 4.3 |
 
-Each pair has the ports DA, DB (drains), GA, GB (gates), S (common source) and the ring nets. An nfet pair sits in a P-tap ring on VSS, which is also the body of its devices. A pfet pair sits in an N-tap ring on VDD (its body) inside a P-tap ring on VSS. Dummies have gate, source and drain on the body net. The parameters of the library are in `frontcells/layout/library.toml`, and the primitives note in `doc/` describes the generators and gives their figures.
+A pair has the ports DA, DB (drains), GA, GB (gates), S (common source) and the ring nets. A mirror has IN, OUT, G (unit gates), VC (cascode gates) and the ring nets. An array has TOP (every top plate), one port for the bottom plates of each group, DUM (the dummy units) and VSS. An nfet cell sits in a P-tap ring on VSS, which is also the body of its devices. A pfet cell sits in an N-tap ring on VDD (its body) inside a P-tap ring on VSS. Dummy transistors have gate, source and drain on the body net. The parameters of the library are in `frontcells/layout/library.toml`, and the primitives note in `doc/` describes the generators and gives their figures.
 
 ## Set-up
 

@@ -1,6 +1,6 @@
 # Primitive library
 
-The primitives are drawn by Python generators in `frontcells/layout`. A generator checks its parameter set, writes a Magic Tcl script and writes a SPICE subcircuit of the same cell from the parameters alone. The Tcl draws one finger with the PDK's own MOS generator (`sky130::sky130_fd_pr__nfet_01v8_draw` or the pfet one) into a cell of its own, places that cell once for every finger and dummy, and routes the fingers in metal. `make layout` runs Magic on every script and writes GDS, LEF and the SPICE view into `build/`.
+The primitives are drawn by Python generators in `frontcells/layout`. A generator checks its parameter set, writes a Magic Tcl script and writes a SPICE subcircuit of the same cell from the parameters alone. The Tcl draws one device (a MOS finger or a MiM unit) with the PDK's own generator (`sky130::sky130_fd_pr__nfet_01v8_draw`, the pfet one or `sky130::sky130_fd_pr__cap_mim_m3_1_draw`) into a cell of its own, places that cell once for every finger, unit and dummy, and routes them in metal. `make layout` runs Magic on every script and writes GDS, LEF and the SPICE view into `build/`.
 
 ## Differential pairs
 
@@ -80,7 +80,54 @@ G is not tied to IN inside the cell, so the user can connect it directly or thro
 
 The mirror testbench (`benches/mirror_ratio.sp`) runs each mirror with G on IN and VC 0.3 V from G toward the far rail. It first sweeps OUT over the supply and finds the edge of the output range, where the output current leaves a 1% band of its value at half the supply. OUT is then held in the middle of the range, and the ratio error is the output over the input current against N. The unit current is 5 uA for the nfet mirrors and 2 uA for the pfet mirror, which puts the W 2 um, L 2 um units in moderate inversion.
 
-{MIRROR_TABLE}
+The figures below come from `signoff run signoff/primitives.toml` at commit c9f2d17, on the extracted netlists. The ratio error is the worst over the ten corners, and the output edge is the least favourable corner (ss_hot for the nfet floor, ss_hot for the pfet top).
+
+| cell | ratio error, worst corner (%) | output range at the worst corner (V) | mismatch sigma at tt_cold (%) |
+|---|---|---|---|
+| fc_mirror_cc_pfet_w2_l2_1to10 | 0.012 (sf_cold) | 0 to 1.43 | 2.06 |
+| fc_mirror_cc_nfet_w2_l2_1to4 | 0.070 (sf_hot) | 0.35 to 1.8 | 2.16 |
+| fc_mirror_id_nfet_w2_l2_1to1 | 0.070 (sf_hot) | 0.35 to 1.8 | 2.67 |
+
+Without mismatch the units are identical and the cascodes hold the two drains within millivolts, so the systematic error stays below 0.1% against the 2% of the mirror_ratio row. Mismatch dominates. The sigma column is the standard deviation of the signed ratio error over the 40 fixed-seed samples at tt_cold, and three sigma is 6 to 8%. Our own stretch rows (mirror_ratio_3sigma_*) print mean and three sigma against the same 2%, and miss. Units of W 2 um and L 2 um would need about ten times their area to hold 2% at three sigma. The bias mirrors of the front end do not need that accuracy, so the library keeps the sizes of the plan.
+
+## MiM arrays
+
+An array holds unit capacitors of cap_mim_m3_1, each drawn by the PDK's generator (`sky130::sky130_fd_pr__cap_mim_m3_1_draw`, nx 1 and ny 1) into a cell of its own and placed on one square grid. The active units form a core of a given number of columns, and one or two rings of dummy units surround it. Core sites left over also take dummy units. The pitch is the larger side of the metal3 plate plus the PDK's own 1.2 um array spacing, 7.36 um for the 4.3 um unit of the library.
+
+Sites are given out in pairs that lie symmetric about the centre of the core, so the centroid of every group with an even unit count sits on the centre. The odd unit of a group takes the centre site, or one site of a pair, smallest group first. In the front-end array (a core of 4 by 2) CF0 and B1 are centred and B0 and INJ are 0.71 pitch out, the least that core allows. In the binary array (3 by 3) every centroid is on the centre, with two corners left as dummies.
+
+| net | wiring |
+|---|---|
+| TOP | a via4 on every active top plate, a vertical metal5 strap over each core column and a metal5 bar above the array, where the port is labelled |
+| groups | a via2 from each bottom plate to a metal2 track under the plates of its own row, and one vertical metal3 strap a group right of the array, where the port is labelled |
+| dummy net | each dummy's top plate tied to its bottom plate in metal4, the ring joined by metal3 bridges; a metal4 shield on this net runs down every gap between two facing top plates |
+| VSS | P-tap guard ring around the array |
+
+Columns alternate in orientation, so two bottom-plate contacts face each other and two top plates face each other. The tracks stay 0.3 um inside the plate edges, where the plates shield them from TOP, and this sets how many groups a row can serve (8 tracks under a 4.3 um unit, 4 under a 2 um unit). The parameter check refuses an array whose groups do not fit.
+
+| parameter | values |
+|---|---|
+| unit_w, unit_l | 2 to 30 um on a 0.01 um grid (the limits of the PDK's generator) |
+| groups | net = units, 1 to 16 units each, in port order; no group may be TOP, VDD, VSS or the dummy net |
+| columns | columns of the core, 1 to 16 |
+| dummy_net | net of the dummy units; VSS ties them to the guard ring and drops the port |
+| dummy_rings | 1 or 2; an array without a dummy ring is refused |
+
+### Ratio
+
+The array testbench (`benches/cap_ratio.sp`) drives TOP with 1 V AC at 1 MHz and holds every group at AC ground through a 0 V source, whose current gives the TOP-to-group capacitance alone. The unit is the total of an array over its active units, and ratio_err_pct is the worst group against its multiple of that unit. The figures are from the extracted netlists at commit c9f2d17. They are equal at all ten corners, because no corner of the specification sets the capacitor corner.
+
+| array | group | units | extracted (fF) | error (%) |
+|---|---|---|---|---|
+| fc_capbank_cf4_b1_b2_inj1 | CF0 | 4 | 167.29 | 0.003 |
+| | B0 | 1 | 41.821 | 0.002 |
+| | B1 | 2 | 83.625 | 0.024 |
+| | INJ | 1 | 41.848 | 0.061 |
+| fc_capbank_b1_b2_b4 | B0 | 1 | 41.843 | 0.053 |
+| | B1 | 2 | 83.679 | 0.046 |
+| | B2 | 4 | 167.22 | 0.036 |
+
+The schematic gives 39.61 fF a unit, so the extraction adds about 2.2 fF a unit of wiring between TOP and the bottom plates, nearly the same for every unit. A test compares the unit with a hand calculation from the PDK's area and perimeter coefficients (2.00 fF/um2 and 0.19 fF/um at the typical corner, 40.2 fF for 4.3 by 4.3 um) and with ngspice on the schematic, within 2%. Run outside signoff with the capacitor models of the low and high corners, the front-end array gave 0.070% and 0.053%. At a 2 um unit the fixed coupling of each metal2 track to TOP is a larger share, and a 1-unit group of the sweep reached 0.61%.
 
 ## Guard rings
 
@@ -88,14 +135,19 @@ The mirror testbench (`benches/mirror_ratio.sp`) runs each mirror with G on IN a
 
 ## Library
 
-| cell | device | style | W / L (um) | fingers a side | area (um2) | wiring (fF) |
-|---|---|---|---|---|---|---|
-| fc_pair_id_nfet_w2_l1_f4 | nfet_01v8 | interdigitated | 2 / 1 | 4 | 189.3 | 18.8 |
-| fc_pair_cc_nfet_w2_l1_f4 | nfet_01v8 | common-centroid | 2 / 1 | 4 | 283.4 | 29.7 |
-| fc_pair_id_pfet_w2_l1_f4 | pfet_01v8 | interdigitated | 2 / 1 | 4 | 287.4 | 49.4 |
-| fc_pair_cc_pfet_w2_l1_f4 | pfet_01v8 | common-centroid | 2 / 1 | 4 | 398.3 | 72.9 |
+| cell | kind | area (um2) | wiring (fF) |
+|---|---|---|---|
+| fc_pair_id_nfet_w2_l1_f4 | pair, nfet, interdigitated, W 2, L 1, 4 fingers a side | 189.3 | 18.8 |
+| fc_pair_cc_nfet_w2_l1_f4 | pair, nfet, common-centroid, W 2, L 1, 4 fingers a side | 283.4 | 29.7 |
+| fc_pair_id_pfet_w2_l1_f4 | pair, pfet, interdigitated, W 2, L 1, 4 fingers a side | 287.4 | 49.4 |
+| fc_pair_cc_pfet_w2_l1_f4 | pair, pfet, common-centroid, W 2, L 1, 4 fingers a side | 398.3 | 72.9 |
+| fc_mirror_cc_pfet_w2_l2_1to10 | mirror 1:10, pfet, common-centroid, unit W 2, L 2, cascode W 2, L 0.5 | 824.8 | 144.9 |
+| fc_mirror_cc_nfet_w2_l2_1to4 | mirror 1:4, nfet, common-centroid, same sizes | 369.1 | 26.0 |
+| fc_mirror_id_nfet_w2_l2_1to1 | mirror 1:1, nfet, interdigitated, same sizes | 235.9 | 12.0 |
+| fc_capbank_cf4_b1_b2_inj1 | MiM array, CF0 4, B0 1, B1 2, INJ 1, unit 4.3 by 4.3 um | 1566.9 | 108.8 |
+| fc_capbank_b1_b2_b4 | MiM array, B0 1, B1 2, B2 4, unit 4.3 by 4.3 um | 1610.8 | 107.5 |
 
-Area and wiring capacitance are the figures of the lvs and pex checks of `signoff run signoff/primitives.toml` at commit 64726a8. All four cells pass drc (the PDK's KLayout deck and Magic's full rules), lvs and pex there.
+Area and wiring capacitance are the figures of the lvs and pex checks of `signoff run signoff/primitives.toml` at commit c9f2d17, where every cell passes drc (the PDK's KLayout deck and Magic's full rules), lvs, pex and lef.
 
 ## Input offset
 
@@ -108,29 +160,29 @@ The pair testbench (`benches/pair_offset.sp`) runs each pair at 10 uA a side int
 | fc_pair_id_pfet_w2_l1_f4 | 2.75 | 2.77 |
 | fc_pair_cc_pfet_w2_l1_f4 | 2.65 | 2.67 |
 
-The stretch row pair_offset (at most 2 mV) can be judged on one pair only, because signoff takes one value of a figure from each sample. The row figure is that of fc_pair_cc_nfet_w2_l1_f4, and the other pairs print figures of their own, which no row judges. The pfet pairs are above 2 mV at this size.
+The locked stretch row pair_offset (at most 2 mV) can be judged on one pair only, because signoff takes one value of a figure from each sample. Its figure is that of fc_pair_cc_nfet_w2_l1_f4. The other three pairs are judged by stretch rows of our own in `signoff/primitives.toml` (pair_offset_id_nfet, pair_offset_id_pfet, pair_offset_cc_pfet) against the same 2 mV. The pfet pairs miss it at this size, at 2.75 and 2.65 mV in the run of commit c9f2d17.
 
 ## Generator sweep
 
-`make sweep` builds the six pairs of `tests/cases/pair_sweep.toml` (both devices and styles, W from 0.42 to 10 um, L from 0.15 to 4 um, 1 to 16 fingers a side) into `build/sweep` and runs the drc and lvs checks of signoff on them. It is not part of CI. At commit 64726a8 all six passed both checks.
+`make sweep` builds every cell of the `tests/cases/*_sweep.toml` files into `build/sweep` and runs the drc and lvs checks of signoff on them. It is not part of CI. The pair sweep holds six pairs (both devices and styles, W from 0.42 to 10 um, L from 0.15 to 4 um, 1 to 16 fingers a side), the mirror sweep five mirrors (1:16, 16:1, 1:2 at the smallest sizes, 3:1 with W 10 um and L 4 um, 1:8 with L 8 um) and the array sweep eight arrays (units of 2 to 30 um, 1 to 16 columns, one or two dummy rings, the dummy net on VSS). At commit c9f2d17 all nineteen passed both checks.
 
 ## Run times
 
-`.ci/run` was run in a fresh clone of commit 67474c3 with an empty HOME, held to two of the eight cores of a chip machine by `taskset -c 0,1`. It took 28 s in all.
+`.ci/run` was run in a fresh clone of commit c9f2d17 with an empty HOME, held to two of the eight cores of a chip machine by `taskset -c 0,1`. It took 65 s in all.
 
 | step | wall time (s) |
 |---|---|
-| packages (apt and pip) | 11 |
-| tests (`make test`, 301 tests) | 2 |
-| layouts and netlists (`make layout`) | 1 |
-| `signoff run signoff/primitives.toml` | 14 |
+| packages (apt and pip) | 7 |
+| tests (`make test`, 690 tests) | 22 |
+| layouts and netlists (`make layout`) | 2 |
+| `signoff run signoff/primitives.toml` | 34 |
 
 | signoff check | wall time (s) |
 |---|---|
 | lock, rebuilt, lef | below 1 each |
-| pex | 2 |
-| lvs | 3 |
-| drc | 7 |
-| spec (pair testbench, 40 mismatch samples at tt_cold) | 13 |
+| drc | 5 |
+| pex | 6 |
+| lvs | 6 |
+| spec (pair and mirror testbenches with 40 mismatch samples at tt_cold, all three at ten corners) | 34 |
 
 The checks run side by side, so their times add up to more than the run.
