@@ -2,14 +2,18 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout signoff test views sweep clean
+.PHONY: all layout rules signoff test views sweep clean
 
 all: signoff
 
 layout:
 	$(PYTHON) -m frontcells.layout.build --jobs $(JOBS)
 
-signoff: layout
+# guard rings and dummies of the built layouts
+rules:
+	$(PYTHON) -m frontcells.rules
+
+signoff: layout rules
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test:

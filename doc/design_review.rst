@@ -10,8 +10,9 @@ simulated in this repository.
 
 The repository holds the guard-ring generator, the differential-pair,
 cascoded-mirror and MiM-array generators, their library and the benches of the
-primitives. No front end, driver, sizing code, layout rule script or planted
-fault exists yet, so most rows name the pending-list step that will cover them. The last column is updated when that
+primitives, and the layout rule check with its two planted faults. No front
+end, driver or sizing code exists yet, so most rows name the pending-list step
+that will cover them. The last column is updated when that
 test or run is in CI.
 
 Design review of the plan
@@ -196,10 +197,12 @@ Smaller findings
      - Every MOS is drawn with the per-device ring off (guard 0), and the
        guard-ring generator draws the cell-level ring. The rule script
        requires the cell-level ring, and its deletion case deletes that ring.
-     - Not covered yet. The pair generators draw every MOS with the
-       per-device ring off, and the guard-ring generator draws the cell-level
-       ring around every pair. The rule script and its deletion case are not
-       built (todo:rules:guard_ring_deleted).
+     - The layout rule check (``make rules``, run by CI after the layouts are
+       built) accepts a tap ring only when its hole holds every device of the
+       cell. A test draws two devices with Magic's per-device rings and no
+       cell ring and expects the check to fail, and the planted fault
+       guard_ring_deleted in the primitives configuration deletes the cell ring
+       of one pair, which the check catches in every signoff run.
    * - CI time
      - Nothing shows that CI ends within its 60 minutes on two cores. The full
        set is about 340 ngspice runs, so a run must average under about 18 s.

@@ -27,7 +27,7 @@ make        # builds every layout and netlist from source, then runs sign-off on
 make test   # runs the tests that CI runs
 ```
 
-`.ci/run` is what CI runs in a fresh clone. It installs the Debian and Python packages that the project uses, runs `make test`, builds every layout from source, runs `signoff run` on every configuration under `signoff/`, and prints `signoff/pending`.
+`.ci/run` is what CI runs in a fresh clone. It installs the Debian and Python packages that the project uses, runs `make test`, builds every layout from source, runs the layout rule check (`make rules`, guard rings and dummies, which DRC and LVS do not see), runs `signoff run` on every configuration under `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
@@ -39,7 +39,7 @@ make test   # runs the tests that CI runs
 | ngspice | benches | 45 |
 | xschem | symbols of the cells (its netlister is used by a test) | 3.4.7 |
 | sky130A under `$PDK_ROOT` | models, Magic technology and device generators | /opt/pdk |
-| Python 3.11 | generators and tests (numpy, scipy, pandas, matplotlib, jinja2, pytest) | 3.11.7 |
+| Python 3.11 | generators, the layout rule check and tests (numpy, scipy, pandas, matplotlib, jinja2, klayout, pytest) | 3.11.7 |
 
 The EDA tools and the PDK are used as they are installed on the chip machine, because Debian serves no Magic package here and the project needs these versions. `.ci/run` stops with a clear message when one is missing. The Python packages are installed from PyPI by `pip install -e '.[test]'`.
 

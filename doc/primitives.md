@@ -133,6 +133,29 @@ The schematic gives 39.61 fF a unit, so the extraction adds about 2.2 fF a unit 
 
 `frontcells/layout/guard_ring.py` draws rings around any content box, innermost first. A P-tap ring is drawn by `sky130::subconn_guard_draw` and an N-tap ring with its n-well by `sky130::nwell_draw`, both on a centreline 0.785 um outside the content. The generator adds a continuous metal1 ring over the local interconnect, joined by mcon strips along each side. A P-tap ring outside an N-tap ring keeps 1 um from the n-well edge.
 
+## Layout rules
+
+DRC and LVS leave two properties of the cells open. A guard ring is a wire to them, so a ring that is broken or missing can pass, and LVS drops shorted devices, so a row that has lost its dummies matches a schematic without them. `make rules` (`python3 -m frontcells.rules`, KLayout's Python module) reads each built GDS with the parameters of its cell and checks both.
+
+| rule | how it is checked |
+|---|---|
+| P-tap ring | a closed ring of tap in P+ implant outside any n-well whose hole holds every device of the cell (every gate and every MiM capacitor) |
+| N-tap ring (pfet cells) | a closed ring of tap in N+ implant inside the n-well whose hole holds every pfet gate |
+| rows of a pair or mirror | the number of fingers in each row equals the count that the parameters give (2 F + 2 in one row, F + 2 in each of two rows, or the units of both sides plus 2) |
+| row ends | the gate, source and drain of the first and the last finger of every row are on the net of the body ring, traced through the contacts and metal up to metal3 |
+| MiM arrays | the unit count equals the full grid of core and dummy rings |
+
+A tap ring that Magic's generator draws round one device encloses only that device, so it never counts as the ring of a cell. The check fails with exit 1 when a cell breaks a rule, and with exit 2 when a layout is missing, unreadable, empty or holds another cell.
+
+Two planted faults in `signoff/primitives.toml` test it. Each is a patch in `tests/faults` that changes the pair generator for one cell, after which signoff rebuilds the layouts in a copy of the project and expects `make rules` to fail with the named message.
+
+| fault | patch | caught by |
+|---|---|---|
+| guard_ring_deleted | fc_pair_id_nfet_w2_l1_f4 is drawn without its guard ring | "no closed P-tap ring" |
+| pair_dummies_deleted | fc_pair_cc_pfet_w2_l1_f4 is drawn without its row-end dummies, in layout and schematic alike | "is not a dummy" |
+
+With the second patch applied, drc and lvs of signoff still pass on all nine cells (run by hand on a patched copy of the working tree that became commit {RULES_COMMIT}), which is why the rule check exists. The tests of the check cut a gap of one grid step (5 nm) and one of the minimum tap spacing (0.27 um) into each kind of ring, delete one dummy at either end of each row, float the gate of an end dummy, remove one dummy unit of an array, and feed it missing and garbled layouts.
+
 ## Library
 
 | cell | kind | area (um2) | wiring (fF) |
