@@ -154,7 +154,7 @@ Two planted faults in `signoff/primitives.toml` test it. Each is a patch in `tes
 | guard_ring_deleted | fc_pair_id_nfet_w2_l1_f4 is drawn without its guard ring | "no closed P-tap ring" |
 | pair_dummies_deleted | fc_pair_cc_pfet_w2_l1_f4 is drawn without its row-end dummies, in layout and schematic alike | "is not a dummy" |
 
-With the second patch applied, drc and lvs of signoff still pass on all nine cells (run by hand on a patched copy of the working tree that became commit {RULES_COMMIT}), which is why the rule check exists. The tests of the check cut a gap of one grid step (5 nm) and one of the minimum tap spacing (0.27 um) into each kind of ring, delete one dummy at either end of each row, float the gate of an end dummy, remove one dummy unit of an array, and feed it missing and garbled layouts.
+With the second patch applied, drc and lvs of signoff still pass on all nine cells (run by hand on a patched copy of commit 48aefd7), which is why the rule check exists. The tests of the check cut a gap of one grid step (5 nm) and one of the minimum tap spacing (0.27 um) into each kind of ring, delete one dummy at either end of each row, float the gate of an end dummy, remove one dummy unit of an array, and feed it missing and garbled layouts.
 
 ## Library
 
