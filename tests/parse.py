@@ -6,13 +6,15 @@ from fractions import Fraction
 
 # TCL PARSER
 
-def parse_tcl(text):
+def read_tcl(text):
+    """Unit cells drawn, placements, paints and port labels of a generator's Tcl."""
     cell = None
     box = None
-    drawn = {}  # finger cell -> (device, parameters)
+    drawn = {}  # unit cell -> (device, parameters)
     pending = None
-    placements = []  # (parent, child, x, y, flipped)
-    labels = []  # (name, layer, port index)
+    placements = []  # [parent, child, x, y, orientation words, instance name]
+    paints = []  # (cell, layer, box)
+    labels = []  # [name, layer, port index, box]
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("#"):
@@ -30,16 +32,27 @@ def parse_tcl(text):
             assert pending and pending[0] == device, f"{line} does not follow its parameters"
             drawn[cell] = (device, pending[1])
         elif words[:2] == ["box", "values"]:
-            box = [Fraction(value.removesuffix("um")) for value in words[2:6]]
+            box = tuple(Fraction(value.removesuffix("um")) for value in words[2:6])
         elif words[0] == "getcell":
             assert box[0] == box[2] and box[1] == box[3], "a cell is placed at a point box"
-            placements.append((cell, words[1], box[0], box[1], "v" in words[2:-3]))
+            placements.append([cell, words[1], box[0], box[1], tuple(words[2:-3]), None])
+        elif words[0] == "identify":
+            assert placements and placements[-1][5] is None, "identify without a placement"
+            placements[-1][5] = words[1]
+        elif words[0] == "paint":
+            paints.append((cell, words[1], box))
         elif words[0] == "label":
-            labels.append([words[1], words[-1], None])
+            labels.append([words[1], words[-1], None, box])
         elif words[:2] == ["port", "make"]:
             assert labels and labels[-1][2] is None, "port make without a label"
             labels[-1][2] = int(words[2])
-    return drawn, placements, labels
+    return drawn, placements, paints, labels
+
+
+def parse_tcl(text):
+    """Drawn fingers, placements (flipped when mirrored top to bottom) and labels."""
+    drawn, placements, _, labels = read_tcl(text)
+    return drawn, [(p[0], p[1], p[2], p[3], "v" in p[4]) for p in placements], labels
 
 
 # SPICE PARSER

@@ -10,7 +10,8 @@ from pathlib import Path
 import pytest
 
 from frontcells.layout import capbank
-from tests.parse import bounds, read_mag
+from tests.parse import bounds, read_mag, read_tcl
+from tests.parse import parse_spice as read_spice
 from frontcells.layout.params import (
     COLUMNS_MAX, GROUP_UNITS_MAX, MIM_MAX, MIM_MIN, CapbankParams, ParameterError, capbank_params,
     load_library, mim_track_room)
@@ -42,66 +43,20 @@ def cell_named(name):
     return next(cell for cell in CELLS if cell.name == name)
 
 
-# TCL PARSER
+# TCL READER
 
 def parse_tcl(text):
-    cell = None
-    box = None
-    drawn = {}  # unit cell -> (device, parameters)
-    pending = None
-    placements = []  # (parent, child, x, y, flipped, instance)
-    paints = []  # (cell, layer, box)
-    labels = []  # [name, layer, port index, box]
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if words[0] == "load":
-            cell = words[1]
-        elif line.startswith("set parameters [dict merge"):
-            match = re.fullmatch(r"set parameters \[dict merge \[sky130::sky130_fd_pr__(\w+)_defaults\] \{(.*)\}\]",
-                                 line.strip())
-            assert match, f"unexpected parameter line: {line}"
-            values = match.group(2).split()
-            pending = (match.group(1), dict(zip(values[::2], values[1::2])))
-        elif re.fullmatch(r"sky130::sky130_fd_pr__\w+_draw \$parameters", line.strip()):
-            device = re.match(r"sky130::sky130_fd_pr__(\w+)_draw", line.strip()).group(1)
-            assert pending and pending[0] == device, f"{line} does not follow its parameters"
-            drawn[cell] = (device, pending[1])
-        elif words[:2] == ["box", "values"]:
-            box = tuple(Fraction(value.removesuffix("um")) for value in words[2:6])
-        elif words[0] == "getcell":
-            assert box[0] == box[2] and box[1] == box[3], "a cell is placed at a point box"
-            placements.append([cell, words[1], box[0], box[1], "h" in words[2:-3], None])
-        elif words[0] == "identify":
-            assert placements and placements[-1][5] is None, "identify without a placement"
-            placements[-1][5] = words[1]
-        elif words[0] == "paint":
-            paints.append((cell, words[1], box))
-        elif words[0] == "label":
-            labels.append([words[1], words[-1], None, box])
-        elif words[:2] == ["port", "make"]:
-            assert labels and labels[-1][2] is None, "port make without a label"
-            labels[-1][2] = int(words[2])
-    return drawn, [tuple(p) for p in placements], paints, labels
+    """As read_tcl, with placements flipped when mirrored left to right."""
+    drawn, placements, paints, labels = read_tcl(text)
+    return drawn, [(p[0], p[1], p[2], p[3], "h" in p[4], p[5]) for p in placements], paints, labels
 
 
 # SPICE PARSER
 
 def parse_spice(text):
-    subckt = None
-    devices = {}  # name -> (nets, model, sizes, line)
-    for line in text.splitlines():
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            subckt = (words[1], words[2:])
-        elif words[0][0] in "Xx":
-            sizes = dict(word.split("=", 1) for word in words if "=" in word)
-            plain = [word for word in words[1:] if "=" not in word]
-            devices[words[0]] = (plain[:-1], plain[-1], {k.upper(): v for k, v in sizes.items()}, line)
-    return subckt, devices
+    """Subcircuit and devices by name, each as (nets, model, sizes)."""
+    subckt, devices = read_spice(text)
+    return subckt, {name: (nets, model, sizes) for name, nets, model, sizes in devices}
 
 
 def views(params):
@@ -138,9 +93,9 @@ def test_units_match_schematic(params):
     total = (params.columns + 2 * params.dummy_rings) * (params.rows + 2 * params.dummy_rings)
     assert len(devices) == total
     per_net = {}
-    for name, (nets, model, sizes, line) in devices.items():
+    for name, (nets, model, sizes) in devices.items():
         assert model == "sky130_fd_pr__cap_mim_m3_1", name
-        assert sorted(sizes) == ["L", "W"], f"{name}: only W and L, never m or mf: {line}"
+        assert sorted(sizes) == ["L", "W"], f"{name}: only W and L, never m or mf: {sizes}"
         assert float(sizes["W"]) == pytest.approx(params.unit_w, abs=1e-9), name
         assert float(sizes["L"]) == pytest.approx(params.unit_l, abs=1e-9), name
         top, bottom = nets

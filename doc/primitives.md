@@ -191,21 +191,23 @@ The locked stretch row pair_offset (at most 2 mV) can be judged on one pair only
 
 ## Run times
 
-`.ci/run` was run in a fresh clone of commit c9f2d17 with an empty HOME, held to two of the eight cores of a chip machine by `taskset -c 0,1`. It took 65 s in all.
+`.ci/run` was run in a fresh clone of commit 6888c26 with an empty HOME, held to two of the eight cores of a chip machine by `taskset -c 0,1`. It took 90 s in all.
 
 | step | wall time (s) |
 |---|---|
-| packages (apt and pip) | 7 |
-| tests (`make test`, 690 tests) | 22 |
-| layouts and netlists (`make layout`) | 2 |
-| `signoff run signoff/primitives.toml` | 34 |
+| packages (apt and pip) | 9 |
+| tests (`make test`, 740 tests) | 32 |
+| layouts and netlists (`make layout`) | 3 |
+| layout rules (`make rules`) | below 1 |
+| `signoff run signoff/primitives.toml` | 46 |
 
 | signoff check | wall time (s) |
 |---|---|
 | lock, rebuilt, lef | below 1 each |
-| drc | 5 |
-| pex | 6 |
-| lvs | 6 |
-| spec (pair and mirror testbenches with 40 mismatch samples at tt_cold, all three at ten corners) | 34 |
+| faults (two planted faults, each rebuilding the layouts in a copy) | 5 |
+| drc | 7 |
+| pex | 7 |
+| lvs | 7 |
+| spec (pair and mirror testbenches with 40 mismatch samples at tt_cold, all three at ten corners) | 40 |
 
 The checks run side by side, so their times add up to more than the run.
