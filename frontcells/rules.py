@@ -115,20 +115,17 @@ class Cell:
 # GUARD RINGS
 
 def closed_rings(taps):
-    """The area inside each closed tap ring, as polygons."""
-    inside = []
+    """Each closed tap ring with the area inside it, as (ring, inside) polygons."""
     for polygon in taps.each():
         for hole in range(polygon.holes()):
-            inside.append(db.Polygon(list(polygon.each_point_hole(hole))))
-    return inside
+            yield polygon, db.Polygon(list(polygon.each_point_hole(hole)))
 
 
 def ring_enclosing(taps, devices):
     """The tap polygon whose hole holds every device, or None."""
-    for polygon in taps.each():
-        for hole in range(polygon.holes()):
-            if (devices - db.Region(db.Polygon(list(polygon.each_point_hole(hole))))).is_empty():
-                return polygon
+    for ring, inside in closed_rings(taps):
+        if (devices - db.Region(inside)).is_empty():
+            return ring
     return None
 
 
@@ -140,7 +137,7 @@ def check_ring(cell, kind, devices, what):
     ring = ring_enclosing(taps, devices)
     if ring is not None:
         return ring, None
-    best = max((count - (devices - db.Region(inside)).count() for inside in closed_rings(taps)), default=None)
+    best = max((count - (devices - db.Region(inside)).count() for _, inside in closed_rings(taps)), default=None)
     if best is None:
         return None, f"no closed {kind} ring ({taps.count()} open {kind} shapes)"
     return None, f"no closed {kind} ring encloses all {count} {what}; the best encloses {best}"

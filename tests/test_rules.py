@@ -133,7 +133,7 @@ def test_per_device_tap_rings_are_no_cell_ring(tmp_path):
     layout = db.Layout()
     layout.read(str(path))
     cell = rules.Cell(layout, layout.top_cell())
-    assert len(rules.closed_rings(cell.ptap)) == 2, "the generator drew a closed ring round each device"
+    assert len(list(rules.closed_rings(cell.ptap))) == 2, "the generator drew a closed ring round each device"
     ring, message = rules.check_ring(cell, "P-tap", cell.devices, "devices")
     assert ring is None
     assert message == "no closed P-tap ring encloses all 2 devices; the best encloses 1"

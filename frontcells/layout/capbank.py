@@ -259,17 +259,12 @@ def layout(params):
     unit_cell = params.name + UNIT_SUFFIX
 
     script.comment("unit")
-    script.new_cell(unit_cell)
-    script.emit(f"set parameters [dict merge [sky130::{MODEL}_defaults] {{{unit.magic_parameters()}}}]")
-    script.emit(f"sky130::{MODEL}_draw $parameters")
-    script.emit(f"save {unit_cell}")
+    script.draw_device(unit_cell, MODEL, unit.magic_parameters())
     script.new_cell(params.name)
 
     script.comment("units")
     for site in sites:
-        script.box(site.column * pitch, site.row * pitch, site.column * pitch, site.row * pitch)
-        script.emit(f"getcell {unit_cell}{' h' if site.flipped else ''} child 0 0")
-        script.emit(f"identify {site.name}")
+        script.place(unit_cell, site.column * pitch, site.row * pitch, "h" if site.flipped else "", site.name)
 
     left = -unit.plate_half_width
     right = (total_columns - 1) * pitch + unit.plate_half_width

@@ -54,17 +54,22 @@ class MagicScript:
         self.emit(f"cellname create {name}")
         self.emit(f"load {name}")
 
-    def draw_finger(self, cell, finger):
-        """One MOS drawn by the kit's generator into a cell of its own."""
+    def draw_device(self, cell, model, parameters):
+        """One device drawn by the kit's generator into a cell of its own."""
         self.new_cell(cell)
-        device = KIT_NAME[finger.device]
-        self.emit(f"set parameters [dict merge [sky130::{device}_defaults] {{{finger.magic_parameters()}}}]")
-        self.emit(f"sky130::{device}_draw $parameters")
+        self.emit(f"set parameters [dict merge [sky130::{model}_defaults] {{{parameters}}}]")
+        self.emit(f"sky130::{model}_draw $parameters")
         self.emit(f"save {cell}")
 
-    def place(self, cell, x, y, flipped=False):
+    def draw_finger(self, cell, finger):
+        self.draw_device(cell, KIT_NAME[finger.device], finger.magic_parameters())
+
+    def place(self, cell, x, y, flip="", name=None):
+        """An instance at (x, y), flipped top to bottom ("v") or left to right ("h")."""
         self.box(x, y, x, y)
-        self.emit(f"getcell {cell}{' v' if flipped else ''} child 0 0")
+        self.emit(f"getcell {cell}{' ' + flip if flip else ''} child 0 0")
+        if name:
+            self.emit(f"identify {name}")
 
     def write_cell(self, name):
         """Saves the cell and writes its GDS and its LEF abstract, every label a pin."""

@@ -66,24 +66,13 @@ def pair_params(params):
     if device not in DEVICES:
         raise ParameterError(f"{name}: device {device!r} is not one of {', '.join(DEVICES)}")
 
-    w = _number(params, "w")
-    l = _number(params, "l")
-    if not W_MIN <= w <= W_MAX:
-        raise ParameterError(f"{name}: w {w} um is outside {W_MIN} to {W_MAX} um")
-    if not L_MIN <= l <= L_MAX:
-        raise ParameterError(f"{name}: l {l} um is outside {L_MIN} to {L_MAX} um")
-    if not (_on_grid(w) and _on_grid(l)):
-        raise ParameterError(f"{name}: w and l must be multiples of {GRID} um")
-
-    fingers = params.get("fingers")
-    if isinstance(fingers, bool) or not isinstance(fingers, int):
-        raise ParameterError(f"{name}: fingers must be an integer, got {fingers!r}")
-    if not 1 <= fingers <= FINGERS_MAX:
-        raise ParameterError(f"{name}: fingers {fingers} is outside 1 to {FINGERS_MAX}")
+    w = _size(params, "w", W_MIN, W_MAX)
+    l = _size(params, "l", L_MIN, L_MAX)
+    fingers = _integer(params, "fingers", 1, FINGERS_MAX)
     if style == "common_centroid" and fingers % 2:
         raise ParameterError(f"{name}: a common-centroid pair needs an even finger count, got {fingers}")
 
-    return PairParams(name, style, device, round(w, 2), round(l, 2), fingers, kit)
+    return PairParams(name, style, device, w, l, fingers, kit)
 
 
 # MIRROR LIMITS
@@ -248,11 +237,9 @@ def capbank_params(params):
                              f"under a row, and unit_l {unit_l} um leaves room for {room}")
 
     columns = _integer(params, "columns", 1, COLUMNS_MAX)
-    dummy_rings = params["dummy_rings"]
-    if isinstance(dummy_rings, int) and not isinstance(dummy_rings, bool) and dummy_rings < 1:
-        raise ParameterError(f"{name}: no dummy ring, an array needs at least one ring of dummy units, "
-                             f"got dummy_rings {dummy_rings}")
-    dummy_rings = _integer(params, "dummy_rings", 1, DUMMY_RINGS_MAX)
+    dummy_rings = _integer(params, "dummy_rings", 0, DUMMY_RINGS_MAX)
+    if dummy_rings == 0:
+        raise ParameterError(f"{name}: no dummy ring, an array needs at least one ring of dummy units")
 
     return CapbankParams(name, unit_w, unit_l, tuple(checked), columns, dummy_net, dummy_rings, kit)
 

@@ -126,7 +126,7 @@ def place_rows(script: MagicScript, plans):
         pitch = finger_pitch(finger)
         for i, role in enumerate(plan.pattern):
             x = row.x + i * pitch
-            script.place(plan.unit, x, row.y, row.flipped)
+            script.place(plan.unit, x, row.y, "v" if row.flipped else "")
             gate = row.gate_tracks[net_of(plan, role, 0)]
             y_from = row.y + sign * finger.gate_m1_bottom
             script.paint("m1", x - half, y_from, x + half, gate.y + sign * TRACK // 2)
