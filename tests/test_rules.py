@@ -139,6 +139,38 @@ def test_per_device_tap_rings_are_no_cell_ring(tmp_path):
     assert message == "no closed P-tap ring encloses all 2 devices; the best encloses 1"
 
 
+def synthetic_cell(path, enclosed):
+    """Gates in a row, each listed group of them inside a P-tap ring of its own, and no cell ring."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(NFET_PAIR)
+    layer = {name: layout.layer(*rules.LAYERS[name]) for name in ("diff", "poly", "tap", "psdm")}
+    x = 0
+    for group in enclosed:
+        left = x
+        for _ in range(group):
+            top.shapes(layer["diff"]).insert(db.Box(x, 0, x + 1000, 2000))
+            top.shapes(layer["poly"]).insert(db.Box(x + 400, -200, x + 600, 2200))
+            x += 2000
+        ring = db.Region(db.Box(left - 1500, -1500, x + 500, 3500)) - db.Region(db.Box(left - 1000, -1000, x, 3000))
+        top.shapes(layer["tap"]).insert(ring)
+        top.shapes(layer["psdm"]).insert(ring)
+        x += 3000
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("enclosed", [(2, 1), (1, 2)], ids=["larger ring first", "larger ring last"])
+def test_best_partial_ring_is_reported_in_either_order(tmp_path, enclosed):
+    layout = db.Layout()
+    layout.read(str(synthetic_cell(tmp_path / "rings.gds", enclosed)))
+    cell = rules.Cell(layout, layout.top_cell())
+    assert cell.gates.count() == 3
+    ring, message = rules.check_ring(cell, "P-tap", cell.devices, "devices")
+    assert ring is None
+    assert message == "no closed P-tap ring encloses all 3 devices; the best encloses 2"
+
+
 # DUMMIES
 
 def finger_instances(top):

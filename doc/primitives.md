@@ -127,7 +127,7 @@ The array testbench (`benches/cap_ratio.sp`) drives TOP with 1 V AC at 1 MHz and
 | | B1 | 2 | 83.679 | 0.046 |
 | | B2 | 4 | 167.22 | 0.036 |
 
-The schematic gives 39.61 fF a unit, so the extraction adds about 2.2 fF a unit of wiring between TOP and the bottom plates, nearly the same for every unit. A test compares the unit with a hand calculation from the PDK's area and perimeter coefficients (2.00 fF/um2 and 0.19 fF/um at the typical corner, 40.2 fF for 4.3 by 4.3 um) and with ngspice on the schematic, within 2%. Run outside signoff with the capacitor models of the low and high corners, the front-end array gave 0.070% and 0.053%. At a 2 um unit the fixed coupling of each metal2 track to TOP is a larger share, and a 1-unit group of the sweep reached 0.61%.
+The schematic gives 39.61 fF a unit, so the extraction adds about 2.2 fF a unit of wiring between TOP and the bottom plates, nearly the same for every unit. A test compares the unit with a hand calculation from the PDK's area and perimeter coefficients (2.00 fF/um2 and 0.19 fF/um at the typical corner, 40.2 fF for 4.3 by 4.3 um) and with ngspice on the schematic, within 2%. No corner of the specification sets the capacitor corner, so `signoff sim` was run by hand at commit a419be5 with a configuration under `build/` that adds tt_cold with the low and with the high resistor and capacitor models. The worst group came to 0.070% and 0.053%. At a 2 um unit the fixed coupling of each metal2 track to TOP is a larger share, and the 1-unit group of the sweep array fc_capsweep_u2_c8_a1_b6_c8 reached 0.61% (extracted, tt_cold, by hand at a419be5).
 
 ## Guard rings
 
@@ -154,7 +154,7 @@ Two planted faults in `signoff/primitives.toml` test it. Each is a patch in `tes
 | guard_ring_deleted | fc_pair_id_nfet_w2_l1_f4 is drawn without its guard ring | "no closed P-tap ring" |
 | pair_dummies_deleted | fc_pair_cc_pfet_w2_l1_f4 is drawn without its row-end dummies, in layout and schematic alike | "is not a dummy" |
 
-With the second patch applied, drc and lvs of signoff still pass on all nine cells (run by hand on a patched copy of commit 48aefd7), which is why the rule check exists. The tests of the check cut a gap of one grid step (5 nm) and one of the minimum tap spacing (0.27 um) into each kind of ring, delete one dummy at either end of each row, float the gate of an end dummy, remove one dummy unit of an array, and feed it missing and garbled layouts.
+A clone of commit a419be5 with the second patch applied was run by hand through `make layout`, the drc and lvs checks of signoff and `make rules`. Drc and lvs passed on all nine cells (the patched pair matched with 8 devices), and the rule check failed on that pair, which is why the check exists. The tests of the check cut a gap of one grid step (5 nm) and one of the minimum tap spacing (0.27 um) into the P-tap ring of four cells and the N-tap ring of a pfet pair, delete one dummy at either end of each row of an nfet pair, a pfet pair and a mirror, float the gate of an end dummy, remove one dummy unit of the front-end array, and feed the check missing, empty, text and truncated GDS files.
 
 ## Library
 
