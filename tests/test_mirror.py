@@ -57,7 +57,8 @@ def ratio_cases():
     ({"cascode_w": round(W_MIN - 0.01, 2)}, "cascode_w 0.41 um is outside"),
     ({"l": round(L_MIN - 0.01, 2)}, "l 0.14 um is outside"),
     ({"cascode_l": round(L_MIN - 0.01, 2)}, "cascode_l 0.14 um is outside"),
-    ({"l": 100.01}, "l 100.01 um is outside"),
+    ({"l": 20.21}, "l 20.21 um is outside"),
+    ({"cascode_l": 20.21}, "cascode_l 20.21 um is outside"),
     ({"w": 2.005}, "multiple of"),
     ({"kit": "nokit"}, "kit 'nokit' is not supported"),
     ({"device": "nfet_g5v0d10v5"}, "device .* is not one of"),
@@ -71,7 +72,7 @@ def test_rejects_just_past_limits(changes, fragment):
 @pytest.mark.parametrize("changes", [
     {"ratio": f"1:{UNITS_MAX}"}, {"ratio": f"{UNITS_MAX}:1"}, {"ratio": "1:1", "style": "interdigitated"},
     {"ratio": "1:2"}, {"ratio": "2:1"}, {"w": W_MIN, "l": L_MIN, "cascode_w": W_MIN, "cascode_l": L_MIN},
-    {"l": 100.0, "cascode_l": 100.0},
+    {"l": 20.2, "cascode_l": 20.2},
 ], ids=str)
 def test_accepts_limits(changes):
     assert make(**changes).name == "fc_mirror_test"

@@ -10,7 +10,7 @@ from frontcells.layout.mos import STRIPE_WIDTH, Finger, nm
 from tests.parse import bounds, read_mag
 
 
-SIZES = [(0.42, 0.15), (2, 1), (5, 0.5), (1, 4), (0.43, 0.17), (1.33, 20), (100, 100)]
+SIZES = [(0.42, 0.15), (2, 1), (5, 0.5), (1, 4), (0.43, 0.17), (1.33, 20), (100, 20.2)]
 DEVICES = ("nfet_01v8", "pfet_01v8")
 CASES = [(device, nm(w), nm(l)) for device in DEVICES for w, l in SIZES]
 DRAWN = "w {w:g} l {l:g} m 1 nf 1 guard 0 topc 1 botc 0 full_metal 1"

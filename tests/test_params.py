@@ -1,4 +1,8 @@
 import math
+import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -8,6 +12,8 @@ from frontcells.layout.params import (
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
+KIT_COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+TOOL_TIMEOUT = 120
 
 
 W_PAST = round(W_MAX + 0.01, 2)
@@ -41,6 +47,7 @@ def without(key):
     {"w": int(W_MAX)},
     {"l": 0.15},
     {"l": 20.0},
+    {"l": 20.2},
     {"l": L_MAX},
     {"w": 4.35, "l": 0.33},
     {"fingers": 1},
@@ -92,15 +99,52 @@ def test_rejects_values_past_limits(changes, fragment):
     assert "fc_pair_test" in str(error.value)
 
 
-def test_limits_are_model_bins():
-    assert (W_MIN, W_MAX, L_MIN, L_MAX, FINGERS_MAX) == (0.42, 100.0, 0.15, 100.0, 16)
+def test_limits():
+    assert (W_MIN, W_MAX, L_MIN, L_MAX, FINGERS_MAX) == (0.42, 100.0, 0.15, 20.2, 16)
 
 
-@pytest.mark.parametrize("key", ["w", "l"])
-def test_largest_bin_edge(key):
-    assert getattr(pair_params(with_values(**{key: 100.0})), key) == 100.0
-    with pytest.raises(ParameterError, match=f"{key} 100.01 um is outside"):
-        pair_params(with_values(**{key: 100.01}))
+@pytest.mark.parametrize("key, inside, past", [("w", 100.0, 100.01), ("l", 20.2, 20.21)])
+def test_largest_size(key, inside, past):
+    assert getattr(pair_params(with_values(**{key: inside})), key) == inside
+    with pytest.raises(ParameterError, match=f"{key} {past} um is outside"):
+        pair_params(with_values(**{key: past}))
+
+
+def combined_bins(device):
+    """(lmin, lmax, wmin, wmax) of every bin of a device in the combined library, in um."""
+    text = (KIT_COMBINED / "continuous/models_fet.spice").read_text().replace("\n+", " ")
+    start = text.index(f".subckt  sky130_fd_pr__{device}  ")
+    body = text[start:text.index(".ends", start)]
+    number = r"([-+\d.eE]+)"
+    lengths = re.findall(rf"lmin\s*=\s*{number}\s+lmax\s*=\s*{number}", body)
+    widths = re.findall(rf"wmin\s*=\s*{number}\s+wmax\s*=\s*{number}", body)
+    assert lengths and len(lengths) == len(widths), f"no bins read for {device}"
+    return [tuple(1e6 * float(value) for value in (*l, *w)) for l, w in zip(lengths, widths)]
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_limits_are_bins_of_the_simulated_models(device):
+    bins = combined_bins(device)
+    assert min(b[0] for b in bins) == pytest.approx(L_MIN)
+    assert max(b[1] for b in bins) == pytest.approx(L_MAX)
+    assert min(b[2] for b in bins) == pytest.approx(W_MIN)
+    assert max(b[3] for b in bins) >= W_MAX
+
+
+@pytest.mark.parametrize("length, found", [(L_MAX, True), (round(L_MAX + 0.01, 2), False)])
+def test_ngspice_finds_a_model_up_to_the_bound(tmp_path, length, found):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = "\n".join([
+        "* model bound", f'.lib "{KIT_COMBINED / "sky130.lib.spice"}" tt',
+        f"X1 d g 0 0 sky130_fd_pr__nfet_01v8 L={length} W=2 nf=1",
+        f"X2 0 g d d sky130_fd_pr__pfet_01v8 L={length} W=2 nf=1",
+        "VD d 0 1.8", "VG g 0 0.9", ".control", "op", "print i(vd)", ".endc", ".end", ""])
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=TOOL_TIMEOUT)
+    output = result.stdout + result.stderr
+    assert ("could not find a valid modelname" in output) != found, output[-2000:]
+    assert ("i(vd) = " in output) == found, output[-2000:]
 
 
 # NAMES AND CHOICES

@@ -12,7 +12,9 @@ DEVICES = ("nfet_01v8", "pfet_01v8")
 W_MIN = 0.42
 W_MAX = 100.0
 L_MIN = 0.15
-L_MAX = 100.0  # largest model bin of the kit
+# The combined model library that the benches and signoff load bins nfet_01v8 and pfet_01v8 only up to
+# L 20.2 um, although the single-device files under libs.ref reach 100 um. A longer device is a series stack.
+L_MAX = 20.2
 GRID = 0.01
 FINGERS_MAX = 16
 

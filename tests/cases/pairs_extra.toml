@@ -12,7 +12,7 @@ name = "fc_extra_id_nfet_max_f1"
 style = "interdigitated"
 device = "nfet_01v8"
 w = 100.0
-l = 100.0
+l = 20.2
 fingers = 1
 
 [[pair]]
