@@ -9,7 +9,7 @@ import pytest
 from frontcells.layout import pair
 from frontcells.layout.mos import Finger, nm
 from frontcells.layout.params import FINGERS_MAX, PairParams, load_library, pair_params
-from tests.parse import parse_spice, parse_tcl
+from tests.parse import parse_spice, parse_tcl, read_tcl
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -98,14 +98,17 @@ def test_ports_match_labels(params):
 
 @pytest.mark.parametrize("params", ALL_CELLS, ids=cell_ids)
 def test_placements_follow_patterns(params):
-    _, placements, _ = parse_tcl(pair.layout(params))
+    text = pair.layout(params)
+    _, placements, _ = parse_tcl(text)
+    tapped = any(cell == params.name and layer in ("psc", "nsc") for cell, layer, _ in read_tcl(text)[2])
     rows = {}
     for _, _, x, y, flipped in placements:
         rows.setdefault(y, []).append((x, flipped))
     patterns = pair.patterns(params)
     assert len(rows) == len(patterns)
     finger = Finger(params.device, nm(params.w), nm(params.l))
-    pitch = Fraction(2 * finger.diff_half_width + 340, 1000)  # diffusion width plus 0.34 um
+    # diffusion width plus 0.34 um, or plus 0.85 um where tap columns stand between the fingers
+    pitch = Fraction(2 * finger.diff_half_width + (850 if tapped else 340), 1000)
 
     columns = None
     for index, y in enumerate(sorted(rows, reverse=True)):

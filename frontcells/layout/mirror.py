@@ -12,10 +12,11 @@ import math
 from .guard_ring import plan_rings
 from .magic import MagicScript
 from .mos import KIT_NAME, Finger, nm
-from .rows import BODY, RowPlan, draw_tracks, finish_cell, place_rows
+from .rows import BODY, RowPlan, draw_tracks, finger_pitch, finish_cell, place_rows
 from .symbol import primitive_symbol
 
 UNIT_SUFFIX = "_unit"
+SOURCE_STRAP = 340  # metal3 from a unit's source to the ring, nm
 CASCODE_SUFFIX = "_cascode"
 
 # R is a unit of the input side, O of the output side
@@ -81,30 +82,54 @@ def spice(params):
     return "\n".join(lines) + "\n"
 
 
-def layout(params):
-    """Magic Tcl that draws the cell, run from build/mag, which writes NAME.mag and ../gds/NAME.gds."""
+def row_plans(params):
     unit = Finger(params.device, nm(params.w), nm(params.l))
     cascode = Finger(params.device, nm(params.cascode_w), nm(params.cascode_l))
+    roles = tuple(pattern(params))
+    return [RowPlan(params.name + UNIT_SUFFIX, unit, roles, UNIT_NETS, *UNIT_TRACKS),
+            RowPlan(params.name + CASCODE_SUFFIX, cascode, roles, CASCODE_NETS, *CASCODE_TRACKS)]
+
+
+def layout(params):
+    """Magic Tcl that draws the cell, run from build/mag, which writes NAME.mag and ../gds/NAME.gds."""
     body = body_net(params)
     script = MagicScript()
-    unit_cell = params.name + UNIT_SUFFIX
-    cascode_cell = params.name + CASCODE_SUFFIX
+    plans = row_plans(params)
 
     script.comment("unit and cascode")
-    script.draw_finger(unit_cell, unit)
-    script.draw_finger(cascode_cell, cascode)
+    for plan in plans:
+        script.draw_finger(plan.unit, plan.finger)
     script.new_cell(params.name)
-
-    roles = tuple(pattern(params))
-    placed = place_rows(script, [RowPlan(unit_cell, unit, roles, UNIT_NETS, *UNIT_TRACKS),
-                                 RowPlan(cascode_cell, cascode, roles, CASCODE_NETS, *CASCODE_TRACKS)])
+    placed = place_rows(script, plans)
 
     kinds = [("ntap", body), ("ptap", "VSS")] if params.device == "pfet_01v8" else [("ptap", body)]
     rings = plan_rings(placed.content(), kinds)
     draw_tracks(script, placed, rings[0])
+    draw_source_straps(script, placed.rows[0], rings[0])
 
     signals = [net for net in ports(params) if net not in ("VDD", "VSS")]
     return finish_cell(script, placed, signals, ("G", "VC"), rings, params.name)
+
+
+def draw_source_straps(script, row, ring):
+    """A metal3 strap from every unit's source up to the body ring.
+
+    The body track reaches the ring only at its ends, so without the straps the
+    units in the middle of the row would sit higher on its resistance than those
+    at the ends.
+    """
+    script.comment("unit sources to the ring")
+    track = row.diff_tracks[BODY]
+    pitch = finger_pitch(row.plan.finger, row.tapped)
+    source = row.plan.finger.stripe_x[0]
+    for i, role in enumerate(row.plan.pattern):
+        if role == "D":
+            continue
+        x = row.x + i * pitch + source
+        script.via2(x, track.y)
+        script.paint("m3", x - SOURCE_STRAP // 2, track.y, x + SOURCE_STRAP // 2, ring.y1)
+        script.via2(x, ring.y1)
+        script.via1(x, ring.y1)
 
 
 def symbol(params):

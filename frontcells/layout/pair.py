@@ -59,23 +59,26 @@ def spice(params):
     return "\n".join(lines) + "\n"
 
 
-def layout(params):
-    """Magic Tcl that draws the cell, run from build/mag, which writes NAME.mag and ../gds/NAME.gds."""
+def row_plans(params):
     finger = Finger(params.device, nm(params.w), nm(params.l))
-    body = body_net(params)
-    script = MagicScript()
-    unit = params.name + FINGER_SUFFIX
-
-    script.comment("finger")
-    script.draw_finger(unit, finger)
-    script.new_cell(params.name)
-
     plans = []
     for index, pattern in enumerate(patterns(params)):
         swap = SWAP if index == 1 else {}
-        plans.append(RowPlan(unit, finger, tuple(pattern), ROLES,
+        plans.append(RowPlan(params.name + FINGER_SUFFIX, finger, tuple(pattern), ROLES,
                              tuple(swap.get(net, net) for net in GATE_TRACKS),
                              tuple(swap.get(net, net) for net in DIFF_TRACKS)))
+    return plans
+
+
+def layout(params):
+    """Magic Tcl that draws the cell, run from build/mag, which writes NAME.mag and ../gds/NAME.gds."""
+    body = body_net(params)
+    script = MagicScript()
+    plans = row_plans(params)
+
+    script.comment("finger")
+    script.draw_finger(plans[0].unit, plans[0].finger)
+    script.new_cell(params.name)
     placed = place_rows(script, plans)
 
     kinds = [("ntap", body), ("ptap", "VSS")] if params.device == "pfet_01v8" else [("ptap", body)]
