@@ -49,3 +49,25 @@ l = 8.0
 cascode_w = 4.0
 cascode_l = 0.3
 ratio = "1:8"
+
+# The draw that failed latch-up had cascodes of L 90.49 um, which the length bound now refuses,
+# so its cascodes are drawn at the bound.
+[[mirror]]
+name = "fc_sweep_mirror_id_nfet_w94p18_l10p83_1to4"
+style = "interdigitated"
+device = "nfet_01v8"
+w = 94.18
+l = 10.83
+cascode_w = 6.65
+cascode_l = 20.2
+ratio = "1:4"
+
+[[mirror]]
+name = "fc_sweep_mirror_cc_pfet_w100_l20p2_16to1"
+style = "common_centroid"
+device = "pfet_01v8"
+w = 100.0
+l = 20.2
+cascode_w = 100.0
+cascode_l = 20.2
+ratio = "16:1"

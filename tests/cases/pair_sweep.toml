@@ -42,3 +42,24 @@ device = "nfet_01v8"
 w = 0.55
 l = 0.25
 fingers = 16
+[[pair]]
+name = "fc_sweep_id_pfet_w35p79_l0p89_f15"
+style = "interdigitated"
+device = "pfet_01v8"
+w = 35.79
+l = 0.89
+fingers = 15
+[[pair]]
+name = "fc_sweep_id_nfet_w100_l0p15_f16"
+style = "interdigitated"
+device = "nfet_01v8"
+w = 100
+l = 0.15
+fingers = 16
+[[pair]]
+name = "fc_sweep_cc_pfet_w100_l20p2_f16"
+style = "common_centroid"
+device = "pfet_01v8"
+w = 100
+l = 20.2
+fingers = 16
