@@ -105,10 +105,10 @@ class Cell:
             self._netlist = (l2n, layers)
         return self._netlist
 
-    def net_at(self, layer, x, y):
-        """Cluster of the net of `layer` at (x, y) in um, or None where nothing is."""
+    def net_at(self, layer, point):
+        """Cluster of the net of `layer` at a point in database units, or None where nothing is."""
         l2n, layers = self.connectivity()
-        net = l2n.probe_net(layers[layer], db.DPoint(x, y))
+        net = l2n.probe_net(layers[layer], point)
         return None if net is None else net.cluster_id
 
 
@@ -144,10 +144,10 @@ def check_ring(cell, kind, devices, what):
 
 
 def ring_point(ring):
-    """A point on the left side of a rectangular ring, in um."""
+    """A point on the left side of a rectangular ring."""
     box = ring.bbox()
     hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
-    return (box.left + hole.left) / 2 * 0.001, box.center().y * 0.001
+    return db.Point((box.left + hole.left) // 2, box.center().y)
 
 
 # ROWS AND DUMMIES
@@ -172,10 +172,12 @@ def rows_of(gates):
 
 
 def finger_nets(cell, box):
-    y = box.center().y * 0.001
-    gate = cell.net_at("poly", box.center().x * 0.001, y)
-    source = cell.net_at("sd", box.left * 0.001 - PROBE_STEP, y)
-    drain = cell.net_at("sd", box.right * 0.001 + PROBE_STEP, y)
+    # Probe in database units: a layout can come on a finer grid than the 1 nm that Magic writes.
+    step = round(PROBE_STEP / cell.layout.dbu)
+    y = box.center().y
+    gate = cell.net_at("poly", db.Point(box.center().x, y))
+    source = cell.net_at("sd", db.Point(box.left - step, y))
+    drain = cell.net_at("sd", db.Point(box.right + step, y))
     return gate, source, drain
 
 
@@ -185,7 +187,7 @@ def check_dummies(cell, params, body_ring):
     expected = expected_rows(params)
     if len(rows) != len(expected):
         return [f"{len(rows)} rows of fingers, the parameters give {len(expected)}"]
-    body = cell.net_at("tap", *ring_point(body_ring)) if body_ring is not None else None
+    body = cell.net_at("tap", ring_point(body_ring)) if body_ring is not None else None
     if body is None:
         findings.append("the row ends can't be judged: no body ring to compare the dummies with")
     for index, (row, count) in enumerate(zip(rows, expected)):
@@ -197,7 +199,7 @@ def check_dummies(cell, params, body_ring):
         for end, box in (("left", row[0]), ("right", row[-1])):
             nets = finger_nets(cell, box)
             if None in nets or set(nets) != {body}:
-                findings.append(f"row {index}: the {end} end finger at x {box.center().x * 0.001:.3f} um "
+                findings.append(f"row {index}: the {end} end finger at x {box.center().x * cell.layout.dbu:.3f} um "
                                 f"is not a dummy (gate, source and drain are not all on the ring's net)")
     return findings
 

@@ -78,6 +78,23 @@ def test_accepts_limits(changes):
     assert make(**changes).name == "fc_mirror_test"
 
 
+# The interdigitated style has no even-count rule, so 17 units are refused by the unit bound alone.
+@pytest.mark.parametrize("ratio, accepted", [
+    (f"1:{UNITS_MAX}", True), (f"{UNITS_MAX}:1", True), (f"1:{UNITS_MAX + 1}", False), (f"{UNITS_MAX + 1}:1", False),
+])
+def test_unit_bound_of_interdigitated_mirror(ratio, accepted):
+    if accepted:
+        assert max(make(style="interdigitated", ratio=ratio).units) == UNITS_MAX
+        return
+    with pytest.raises(ParameterError) as error:
+        make(style="interdigitated", ratio=ratio)
+    assert str(error.value) == f"fc_mirror_test: ratio {ratio} must be 1:N or N:1 with N from 1 to 16"
+
+
+def test_unit_bound():
+    assert UNITS_MAX == 16
+
+
 @pytest.mark.parametrize("key", sorted(set(BASE)))
 def test_rejects_missing_key(key):
     params = {k: v for k, v in BASE.items() if k != key}

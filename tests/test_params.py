@@ -295,5 +295,17 @@ def test_rejects_library_path_that_is_a_folder(tmp_path):
 
 # Every pair draws a finger cell NAME_finger, and the build writes all cells into one mag folder.
 def test_rejects_name_of_another_cell_finger():
-    with pytest.raises(ParameterError):
+    with pytest.raises(ParameterError, match="fc_pair_a_finger is the unit cell of another cell"):
         load_library(CASES / "library_finger_clash.toml")
+
+
+@pytest.mark.parametrize("file", ["library_mim_unit_clash.toml", "library_mim_unit_clash_reversed.toml"],
+                         ids=["array first", "unit name first"])
+def test_rejects_name_of_another_array_unit(tmp_path, file):
+    text = (CASES / file).read_text()
+    with pytest.raises(ParameterError, match="fc_a_unit is the unit cell of another cell"):
+        load_library(CASES / file)
+    for index, entry in enumerate(text.split("\n\n")):
+        alone = tmp_path / f"alone{index}.toml"
+        alone.write_text(entry)
+        assert len(load_library(alone)) == 1
