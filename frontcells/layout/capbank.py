@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .guard_ring import draw_rings, plan_rings
-from .magic import VIA2, MagicScript
+from .magic import VIA1, VIA2, MagicScript
 from .mos import nm
 from .symbol import primitive_symbol
 
@@ -18,31 +18,76 @@ TOP_INSIDE_CAP = 195  # metal4 of the top plate
 STRIP_LEFT = 430  # metal4 over the bottom contact, from the capacitor's right edge plus CAP_SHIFT
 STRIP_RIGHT = 910
 STRIP_BEYOND_CAP = 140
+MIMCC_INSIDE_CAP = 200  # the drawn contact
+
+# VIA3 CUTS OF THE CONTACT (nm), Magic's GDS output of mimcc (squares-grid 60 200 200)
+VIA3_CUT = 200
+VIA3_SPACE = 200
+VIA3_BORDER = 60
 
 # ARRAY GEOMETRY (nm)
-UNIT_GAP = 1200  # between the plates of two units, the kit's own array spacing
 VIA2_FROM_CAP = 350  # from the capacitor's edge to the via2 centre, in the contact region
-TRACK = 300
-TRACK_PITCH = 500
-TRACK_EDGE_CLEARANCE = 300  # a track nearer the plate's edge picks up top-plate fringe
 VIA2_PAD = VIA2 // 2 + 30  # half the metal3 that MagicScript.via2 paints
+VIA2_M2 = VIA2 // 2 + 50  # half the metal2 that MagicScript.via2 paints along x
+VIA1_STEP = 400  # from a via2 to the via1 below it, along the track
 VIA4 = 1180  # Magic's via4 with its metal4 surround
-MIMCC_INSIDE_CAP = 200
 MIMCC_MIN = 320
 STRAP_M5 = 1600
 SPINE_CLEARANCE = 1000
-STRAP = 500  # metal3 that joins the tracks of one group
-STRAP_PITCH = 1000
-STRAP_CLEARANCE = 1500
-STRAP_END = 400
 BRIDGE = 1000  # metal3 between dummy plates, and metal4 from a dummy's top plate to its contact
 BRIDGE_OVERLAP = 200
-SHIELD_CLEARANCE = 400  # metal4 spacing next to a wide top plate
+
+# BOTTOM-PLATE ROUTING (nm)
+TRACK = 300  # metal1
+TRACK_SHIELD = 200  # metal1 between two tracks
+TRACK_SPACE = 150
+TRACK_PITCH = TRACK + TRACK_SHIELD + 2 * TRACK_SPACE
+TRACK_PITCH_MAX = 2400  # keeps the outer shields of a row within its pitch
+SHEET_CLEARANCE = 300  # round a via pad in the metal2 sheet, wide-metal2 spacing
+SHEET_BEYOND = 1500
+STRAP = 500  # metal3 that joins the tracks of one group
+STRAP_SHIELD = 400
+STRAP_CLEARANCE = 1500
+STRAP_END = 400
+
+# FENCE (nm), dummy-net metal3 and metal4 in every gap between two plates
+FENCE = 400
+WIDE_SPACE = 400  # metal3 and metal4 spacing where either side is wider than 3 um
+CAP_TO_METAL3 = 1340  # from the capacitor to unrelated metal3 (capm.11)
+STRAP_PITCH = STRAP + STRAP_SHIELD + 2 * WIDE_SPACE
+# The fence keeps CAP_TO_METAL3 from the capacitor side of the next plate and WIDE_SPACE from the contact side.
+COLUMN_GAP = WIDE_SPACE + FENCE + CAP_TO_METAL3 - PLATE_BEYOND_CAP
+ROW_GAP = 2 * (CAP_TO_METAL3 - PLATE_BEYOND_CAP) + FENCE
+
+
+def contact_span(low, high):
+    """Span of the contact that Magic reads back from the via3 cuts of a drawn contact from low to high.
+
+    The cuts are centred in the drawn contact, so the contact that DRC and extraction see from GDS is
+    narrower by up to one cut pitch.
+    """
+    cuts = (high - low - 2 * VIA3_BORDER + VIA3_SPACE) // (VIA3_CUT + VIA3_SPACE)
+    width = cuts * (VIA3_CUT + VIA3_SPACE) - VIA3_SPACE + 2 * VIA3_BORDER
+    return (low + high - width) // 2, (low + high + width) // 2
+
+
+def via4_span(low, high):
+    """Via4 over one side of the contact, leaving either side of it no contact or at least MIMCC_MIN.
+
+    Magic reads a via4 over the contact back from GDS as cutting that contact, and what is left must
+    meet the contact width. A contact too narrow for a centred via4 gets it flush with its upper edge.
+    """
+    room = high - low - VIA4
+    if room >= 2 * MIMCC_MIN:
+        low = (low + high - VIA4) // 2
+    else:
+        low = high - VIA4
+    return low, low + VIA4
 
 
 @dataclass(frozen=True)
 class Unit:
-    """One unit capacitor, unflipped, with its metal3 plate centred on the origin."""
+    """One unit capacitor with its metal3 plate centred on the origin."""
 
     w: int
     l: int
@@ -71,22 +116,19 @@ class Unit:
                 self.w // 2 + STRIP_RIGHT, self.l // 2 + STRIP_BEYOND_CAP)
 
     @property
-    def via4(self):
-        """Via4 on the top plate, centred where the contact left around it stays wide enough.
-
-        Magic reads a via4 over the capacitor contact back from GDS as cutting that contact,
-        and flags what is left when it is narrower than 0.32 um. On a small unit the via4 is
-        pushed to the contact's edge instead, towards the bottom contact in x.
-        """
+    def contact(self):
+        """The top-plate contact as Magic reads it back from the via3 cuts in GDS."""
         x0, y0, x1, y1 = self.cap
-        x0, y0, x1, y1 = x0 + MIMCC_INSIDE_CAP, y0 + MIMCC_INSIDE_CAP, x1 - MIMCC_INSIDE_CAP, y1 - MIMCC_INSIDE_CAP
-        if x1 - x0 - VIA4 >= 2 * MIMCC_MIN:
-            x0 = (x0 + x1 - VIA4) // 2
-        else:
-            x0 = x1 - VIA4
-        if y1 - y0 - VIA4 >= 2 * MIMCC_MIN:
-            y0 = (y0 + y1 - VIA4) // 2
-        return (x0, y0, x0 + VIA4, y0 + VIA4)
+        x0, x1 = contact_span(x0 + MIMCC_INSIDE_CAP, x1 - MIMCC_INSIDE_CAP)
+        y0, y1 = contact_span(y0 + MIMCC_INSIDE_CAP, y1 - MIMCC_INSIDE_CAP)
+        return (x0, y0, x1, y1)
+
+    @property
+    def via4(self):
+        x0, y0, x1, y1 = self.contact
+        x0, x1 = via4_span(x0, x1)
+        y0, y1 = via4_span(y0, y1)
+        return (x0, y0, x1, y1)
 
     @property
     def via2_x(self):
@@ -94,11 +136,11 @@ class Unit:
 
     @property
     def track_room(self):
-        """Tracks that fit under the plate with their via2 inside it."""
-        return (2 * (self.plate_half_height - TRACK_EDGE_CLEARANCE - TRACK // 2)) // TRACK_PITCH + 1
+        """Tracks that fit under one row, each within the height of the capacitor."""
+        return self.l // TRACK_PITCH + 1
 
     def pitch(self):
-        size = max(2 * self.plate_half_width, 2 * self.plate_half_height) + UNIT_GAP
+        size = max(2 * self.plate_half_width + COLUMN_GAP, 2 * self.plate_half_height + ROW_GAP)
         return -(-size // 10) * 10
 
     def magic_parameters(self):
@@ -174,17 +216,6 @@ class Site:
     name: str  # instance and device name
     core: bool
     dummy: bool
-    flipped: bool
-
-
-def is_flipped(params, column):
-    """Columns alternate, so a bottom contact faces a bottom contact and a top plate a top plate.
-
-    No top plate then sits beside the bottom-plate metal4 of another group. The
-    first two core columns face with their top plates, so with an even column
-    count every active unit has a core unit on its top-plate side.
-    """
-    return (column - params.dummy_rings) % 2 == 0
 
 
 def grid(params):
@@ -202,10 +233,9 @@ def grid(params):
                 dummies.append((column, row, core in nets))
             else:
                 count[net] = count.get(net, 0) + 1
-                by_net[net].append(Site(column, row, net, f"XC{net}_{count[net]}", True, False,
-                                        is_flipped(params, column)))
+                by_net[net].append(Site(column, row, net, f"XC{net}_{count[net]}", True, False))
     sites = [site for net, _ in params.groups for site in by_net[net]]
-    sites += [Site(column, row, params.dummy_net, f"XCD{index}", core, True, is_flipped(params, column))
+    sites += [Site(column, row, params.dummy_net, f"XCD{index}", core, True)
               for index, (column, row, core) in enumerate(dummies, start=1)]
     return sites
 
@@ -226,25 +256,149 @@ def spice(params):
 
 # LAYOUT
 
-def paint_unit_rect(script, layer, rect, x, y, flipped):
+def paint_unit_rect(script, layer, rect, x, y):
     x0, y0, x1, y1 = rect
-    if flipped:
-        x0, x1 = -x1, -x0
     script.paint(layer, x + x0, y + y0, x + x1, y + y1)
 
 
-def track_offsets(count):
-    return [((count - 1) * TRACK_PITCH) // 2 - k * TRACK_PITCH for k in range(count)]
+def track_pitch(unit, count):
+    """Tracks spread over the height of the capacitor, which keeps them farther from their shields."""
+    if count < 2:
+        return TRACK_PITCH_MAX
+    spread = (unit.l // (count - 1)) // 10 * 10
+    return max(TRACK_PITCH, min(TRACK_PITCH_MAX, spread))
+
+
+def track_offsets(count, pitch):
+    return [((count - 1) * pitch) // 2 - k * pitch for k in range(count)]
 
 
 def row_tracks(params, sites):
-    """Track nets of each row with units on tracks, nearest the top first."""
-    order = [net for net, _ in params.groups] + [params.dummy_net]
+    """Group nets of each row with active units, in port order, the first on the top track."""
+    order = [net for net, _ in params.groups]
     tracks = {}
     for site in sites:
-        if site.core:
+        if site.core and not site.dummy:
             tracks.setdefault(site.row, set()).add(site.net)
     return {row: [net for net in order if net in nets] for row, nets in tracks.items()}
+
+
+def stack_pad(x, y):
+    """Metal2 under a via2 at (x, y) and the via1 VIA1_STEP left of it."""
+    return (x - VIA1_STEP - VIA2_M2, y - VIA2 // 2, x + VIA2_M2, y + VIA2 // 2)
+
+
+def via_stack(script, x, y):
+    script.via2(x, y)
+    half = VIA1 // 2
+    script.paint("via1", x - VIA1_STEP - half, y - half, x - VIA1_STEP + half, y + half)
+    script.paint("m2", *stack_pad(x, y))
+
+
+def draw_bottom_routing(script, params, unit, sites, extent):
+    """Bottom plates to their group straps, on metal1 tracks under a metal2 sheet on the dummy net.
+
+    The sheet keeps each track from the plates above it, and a metal1 shield on the dummy net runs
+    beside every track. Returns the group straps and the right edge of the routing.
+    """
+    pitch = unit.pitch()
+    left, bottom, right, top = extent
+    tracks = row_tracks(params, sites)
+    track_y = {}
+    track_start = {}
+    for row, nets in tracks.items():
+        if len(nets) > unit.track_room:
+            raise ValueError(f"{params.name}: row {row} needs {len(nets)} tracks, the unit has room for "
+                             f"{unit.track_room}")
+        for net, offset in zip(nets, track_offsets(len(nets), track_pitch(unit, len(nets)))):
+            track_y[row, net] = row * pitch + offset
+            first = min(site.column for site in sites if site.row == row and site.net == net and not site.dummy)
+            track_start[row, net] = first * pitch + unit.via2_x - VIA1_STEP - VIA1
+
+    group_nets = [net for net, _ in params.groups]
+    strap_x = {net: right + STRAP_CLEARANCE + STRAP // 2 + k * STRAP_PITCH for k, net in enumerate(group_nets)}
+    sheet_right = strap_x[group_nets[-1]] + STRAP // 2 + SHEET_BEYOND
+    stacks = [(site.column * pitch + unit.via2_x, track_y[site.row, site.net])
+              for site in sites if site.core and not site.dummy]
+    stacks += [(strap_x[net], y) for (_, net), y in track_y.items()]
+
+    script.comment("metal2 sheet")
+    script.paint("m2", left, bottom, sheet_right, top)
+    for stack in stacks:
+        x0, y0, x1, y1 = stack_pad(*stack)
+        script.box(x0 - SHEET_CLEARANCE, y0 - SHEET_CLEARANCE, x1 + SHEET_CLEARANCE, y1 + SHEET_CLEARANCE)
+        script.emit("erase m2")
+
+    script.comment("bottom plate tracks")
+    line_left, line_right = left + SHEET_BEYOND // 2, sheet_right - SHEET_BEYOND // 2
+    for row, nets in tracks.items():
+        for net in nets:
+            y = track_y[row, net]
+            script.paint("m1", track_start[row, net], y - TRACK // 2, strap_x[net], y + TRACK // 2)
+        for offset in track_offsets(len(nets) + 1, track_pitch(unit, len(nets))):
+            y = row * pitch + offset
+            script.paint("m1", line_left - TRACK, y - TRACK_SHIELD // 2, line_right + TRACK, y + TRACK_SHIELD // 2)
+            script.via1(line_left, y)
+            script.via1(line_right, y)
+    for stack in stacks:
+        via_stack(script, *stack)
+
+    script.comment("dummy plates to the sheet")
+    for site in sites:
+        if site.dummy:
+            script.via2(site.column * pitch + unit.via2_x, site.row * pitch)
+
+    script.comment("group straps")
+    strap_rects = {}
+    for net in group_nets:
+        ys = [y for (_, name), y in track_y.items() if name == net]
+        x = strap_x[net]
+        strap_rects[net] = (x - STRAP // 2, min(ys) - STRAP_END, x + STRAP // 2, max(ys) + STRAP_END)
+        script.paint("m3", *strap_rects[net])
+
+    # The shields run on past the sheet holes of the straps, to be tied to the sheet beyond them.
+    low = min(track_y.values()) - STRAP_END - SHEET_BEYOND
+    high = max(track_y.values()) + STRAP_END + SHEET_BEYOND
+    for net in group_nets[:-1]:
+        x = strap_x[net] + STRAP_PITCH // 2
+        script.paint("m3", x - STRAP_SHIELD // 2, low, x + STRAP_SHIELD // 2, high)
+        script.via2(x, low + VIA2_PAD)
+        script.via2(x, high - VIA2_PAD)
+    return strap_rects, sheet_right
+
+
+def draw_fence(script, params, unit, extent):
+    """Dummy-net metal3 and metal4 in every gap, so that no plate faces the plate or contact of another."""
+    pitch = unit.pitch()
+    left, bottom, right, top = extent
+    rings = params.dummy_rings
+    total_columns = params.columns + 2 * rings
+    total_rows = params.rows + 2 * rings
+    ring_rows = list(range(rings)) + list(range(rings + params.rows, total_rows))
+    plate_x, plate_y = unit.plate_half_width, unit.plate_half_height
+
+    script.comment("metal3 fence")
+    for column in range(total_columns - 1):
+        x0 = column * pitch + plate_x + WIDE_SPACE
+        script.paint("m3", x0, bottom, x0 + FENCE, top)
+    for row in range(total_rows - 1):
+        y0 = (row * pitch + plate_y + (row + 1) * pitch - plate_y - FENCE) // 2
+        script.paint("m3", left, y0, right, y0 + FENCE)
+
+    # Metal4 runs from the bottom contact of one unit to the top plate of the next, joined to the
+    # dummies of the ring rows.
+    script.comment("metal4 fence")
+    for column in range(total_columns - 1):
+        x0 = column * pitch + unit.strip[2]
+        x1 = (column + 1) * pitch + unit.top_plate[0]
+        script.paint("m4", x0 + WIDE_SPACE, bottom, x1 - WIDE_SPACE, top)
+        for row in ring_rows:
+            y = row * pitch
+            script.paint("m4", x0 - BRIDGE_OVERLAP, y - BRIDGE // 2, x1 + BRIDGE_OVERLAP, y + BRIDGE // 2)
+    for row in range(total_rows - 1):
+        y0 = row * pitch + unit.strip[3] + WIDE_SPACE
+        y1 = (row + 1) * pitch + unit.strip[1] - WIDE_SPACE
+        script.paint("m4", left, y0, right, y1)
 
 
 def layout(params):
@@ -264,57 +418,24 @@ def layout(params):
 
     script.comment("units")
     for site in sites:
-        script.place(unit_cell, site.column * pitch, site.row * pitch, "h" if site.flipped else "", site.name)
+        script.place(unit_cell, site.column * pitch, site.row * pitch, "", site.name)
 
     left = -unit.plate_half_width
     right = (total_columns - 1) * pitch + unit.plate_half_width
     bottom = -unit.plate_half_height
     top = (total_rows - 1) * pitch + unit.plate_half_height
+    extent = (left, bottom, right, top)
 
-    # Bottom plates reach their group by metal2 tracks under the plates of their own row,
-    # where the metal3 shields them from the top plates.
-    script.comment("bottom plate tracks")
-    tracks = row_tracks(params, sites)
-    track_y = {}
-    for row, nets in tracks.items():
-        if len(nets) > unit.track_room:
-            raise ValueError(f"{params.name}: row {row} needs {len(nets)} tracks, the unit has room for "
-                             f"{unit.track_room}")
-        for net, offset in zip(nets, track_offsets(len(nets))):
-            track_y[row, net] = row * pitch + offset
-
-    for site in sites:
-        if site.core:
-            x = site.column * pitch + (-unit.via2_x if site.flipped else unit.via2_x)
-            script.via2(x, track_y[site.row, site.net])
-
-    group_nets = [net for net, _ in params.groups]
-    strap_x = {net: right + STRAP_CLEARANCE + STRAP // 2 + k * STRAP_PITCH for k, net in enumerate(group_nets)}
-    core_left = rings * pitch - unit.plate_half_width
-    ring_column = rings + params.columns
-    ring_via = ring_column * pitch + (-unit.via2_x if is_flipped(params, ring_column) else unit.via2_x)
-    for (row, net), y in track_y.items():
-        end = strap_x[net] + STRAP // 2 if net in strap_x else ring_via + VIA2_PAD
-        script.paint("m2", core_left, y - TRACK // 2, end, y + TRACK // 2)
-        if net in strap_x:
-            script.via2(strap_x[net], y)
-        else:
-            script.via2(ring_via, y)
-
-    script.comment("group straps")
-    strap_rects = {}
-    for net in group_nets:
-        ys = [y for (_, name), y in track_y.items() if name == net]
-        x = strap_x[net]
-        strap_rects[net] = (x - STRAP // 2, min(ys) - STRAP_END, x + STRAP // 2, max(ys) + STRAP_END)
-        script.paint("m3", *strap_rects[net])
+    # BOTTOM PLATES
+    strap_rects, routing_right = draw_bottom_routing(script, params, unit, sites, extent)
+    draw_fence(script, params, unit, extent)
 
     # DUMMIES
     script.comment("dummy ties")
     tie = (unit.top_plate[2] - BRIDGE_OVERLAP, -BRIDGE // 2, unit.strip[0] + BRIDGE_OVERLAP, BRIDGE // 2)
     for site in sites:
         if site.dummy:
-            paint_unit_rect(script, "m4", tie, site.column * pitch, site.row * pitch, site.flipped)
+            paint_unit_rect(script, "m4", tie, site.column * pitch, site.row * pitch)
 
     script.comment("dummy ring")
     ring_sites = {(site.column, site.row) for site in sites if site.dummy and not site.core}
@@ -334,38 +455,20 @@ def layout(params):
     for bridge in bridges:
         script.paint("m3", *bridge)
 
-    # Tracks that cross the gap between two facing top plates would pick up their fringe, so a
-    # dummy-net metal4 shield runs down every such gap, tied to the top plates of the ring rows.
-    script.comment("shields between facing top plates")
-    top_rows = list(range(rings)) + list(range(rings + params.rows, total_rows))
-    for column in range(total_columns - 1):
-        if not (is_flipped(params, column) and not is_flipped(params, column + 1)):
-            continue
-        left_edge = column * pitch - unit.top_plate[0]
-        right_edge = (column + 1) * pitch + unit.top_plate[0]
-        script.paint("m4", left_edge + SHIELD_CLEARANCE, bottom, right_edge - SHIELD_CLEARANCE, top)
-        for row in top_rows:
-            y = row * pitch
-            script.paint("m4", left_edge - BRIDGE_OVERLAP, y - BRIDGE // 2, right_edge + BRIDGE_OVERLAP,
-                         y + BRIDGE // 2)
-
     # TOP PLATES
     script.comment("top plate straps")
     top_x = (unit.via4[0] + unit.via4[2]) // 2
-    strap_columns = range(rings, rings + params.columns)
     spine_y0 = top + SPINE_CLEARANCE
-    centres = []
-    for column in strap_columns:
-        x = column * pitch + (-top_x if is_flipped(params, column) else top_x)
-        centres.append(x)
+    centres = [column * pitch + top_x for column in range(rings, rings + params.columns)]
+    for x in centres:
         script.paint("m5", x - STRAP_M5 // 2, bottom, x + STRAP_M5 // 2, spine_y0 + STRAP_M5)
     spine = (min(centres) - STRAP_M5 // 2, spine_y0, max(centres) + STRAP_M5 // 2, spine_y0 + STRAP_M5)
     script.paint("m5", *spine)
     for site in sites:
         if not site.dummy:
-            paint_unit_rect(script, "via4", unit.via4, site.column * pitch, site.row * pitch, site.flipped)
+            paint_unit_rect(script, "via4", unit.via4, site.column * pitch, site.row * pitch)
 
-    content = (left, bottom, max(right, max(x1 for _, _, x1, _ in strap_rects.values())), spine[3])
+    content = (left, bottom, max(right, routing_right), spine[3])
     rings_planned = plan_rings(content, [("ptap", "VSS")])
     guard = rings_planned[0]
 
@@ -379,7 +482,7 @@ def layout(params):
     script.comment("ports")
     script.port("TOP", "m5", *spine, 1)
     index = 2
-    for net in group_nets:
+    for net, _ in params.groups:
         script.port(net, "m3", *strap_rects[net], index)
         index += 1
     if params.dummy_net != "VSS":

@@ -114,13 +114,12 @@ COLUMNS_MAX = 16
 DUMMY_RINGS_MAX = 2
 NET_NAME = re.compile(r"[A-Z][A-Z0-9_]*")
 RESERVED_NETS = ("TOP", "VSS", "VDD")
-MIM_TRACK_PITCH = 0.5  # bottom-plate tracks under a row of units
-MIM_TRACK_INSET = 0.25  # from the capacitor's edge to the outermost track centre
+MIM_TRACK_PITCH = 0.8  # bottom-plate tracks under a row of units, a shield between each two
 
 
 def mim_track_room(unit_l):
-    """Bottom-plate tracks that fit under one row of units of height unit_l (um)."""
-    return math.floor((unit_l - 2 * MIM_TRACK_INSET) / MIM_TRACK_PITCH + 1e-9) + 1
+    """Bottom-plate tracks that fit within the height unit_l (um) of one row of units."""
+    return math.floor(unit_l / MIM_TRACK_PITCH + 1e-9) + 1
 
 
 @dataclass(frozen=True)
@@ -234,14 +233,14 @@ def capbank_params(params):
             raise ParameterError(f"{name}: group {net} must have 1 to {GROUP_UNITS_MAX} units, got {units!r}")
         checked.append((net, units))
     room = mim_track_room(unit_l)
-    if len(checked) + 1 > room:
-        raise ParameterError(f"{name}: {len(checked)} groups and the dummy net need {len(checked) + 1} tracks "
-                             f"under a row, and unit_l {unit_l} um leaves room for {room}")
+    if len(checked) > room:
+        raise ParameterError(f"{name}: {len(checked)} groups need a track each under a row of units, and "
+                             f"unit_l {unit_l} um leaves room for {room}")
 
     columns = _integer(params, "columns", 1, COLUMNS_MAX)
-    dummy_rings = _integer(params, "dummy_rings", 0, DUMMY_RINGS_MAX)
-    if dummy_rings == 0:
+    if params["dummy_rings"] == 0 and type(params["dummy_rings"]) is int:
         raise ParameterError(f"{name}: no dummy ring, an array needs at least one ring of dummy units")
+    dummy_rings = _integer(params, "dummy_rings", 1, DUMMY_RINGS_MAX)
 
     return CapbankParams(name, unit_w, unit_l, tuple(checked), columns, dummy_net, dummy_rings, kit)
 

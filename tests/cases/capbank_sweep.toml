@@ -71,3 +71,12 @@ groups = { A = 16, B = 15 }
 columns = 16
 dummy_net = "DUM"
 dummy_rings = 1
+
+[[capbank]]
+name = "fc_capsweep_u2p26_c3_b1_b2_b4"
+unit_w = 2.26
+unit_l = 2.26
+groups = { B0 = 1, B1 = 2, B2 = 4 }
+columns = 3
+dummy_net = "DUM"
+dummy_rings = 1
