@@ -6,7 +6,9 @@ that covers it. The findings of the design review of the plan were found by
 reading the plan and by hand calculation, apart from R9 to R11, which come from
 the schematic sketch described in the plan, section Budgets. S1 to S3 are the
 cases of the second review, also found by reading. None of them has been
-simulated in this repository.
+simulated in this repository. The findings after the primitive library (P1 to
+P4, P8 and the smaller ones) come from runs, and each is covered by a test or
+a row of the primitives configuration.
 
 The repository holds the guard-ring generator, the differential-pair,
 cascoded-mirror and MiM-array generators, their library and the benches of the
@@ -167,14 +169,16 @@ Design review of the plan
      - The review records that the kit's nfet_01v8 and pfet_01v8 models stop
        at L 20.2 um, so that a single instance of Mb (near 1 mm of L) or of a
        reset longer than 20 um would have no model.
-     - Wrong for this kit. The model files of sky130A under PDK_ROOT have
-       bins up to lmax = 1.0e-4 (L 100 um) for both devices, read in the
-       model card of each corner.
-     - None needed below L 100 um. Mb, near 1 mm of L, is still a series stack
-       of instances, each within the largest bin. The pair generators accept
-       L up to 100 um.
-     - The L limit of the parameter checks and its test just past the limit
-       (tests/test_params.py). The stacks come with the front end
+     - The review is right for the models that are simulated. An earlier
+       version of this row read the single-device model files under libs.ref,
+       whose bins reach L 100 um, and let the generators accept L up to
+       100 um. The combined library that the benches and signoff load bins
+       both devices only up to L 20.2 um (finding P8 below).
+     - Every L of the generators is bounded at 20.2 um. Mb and any other long
+       device are series stacks of instances within that bound.
+     - The L limit of the parameter checks, a test that reads the bins of both
+       devices from the combined library and an ngspice run at 20.2 and
+       20.21 um (tests/test_params.py). The stacks come with the front end
        (todo:frontend:schematic, todo:frontend:layout).
 
 Smaller findings
@@ -289,3 +293,95 @@ rule that the block must follow.
        specification. The input capacitor of the driver must be sized before
        this bench is run.
      - Not built yet (todo:frontend:schematic).
+
+Findings after the primitive library
+------------------------------------
+
+P1 to P4, P8 and the smaller findings come from a random draw of generator
+sizes through DRC, LVS and the layout rule check, and from a second simulation
+of the benches of the primitives. P5 to P13 belong to the sizing code and the
+front end, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 13 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The fingers have no tap of their own, so the cell ring is the only tap.
+       An interdigitated pfet pair of W 35.79 um, L 0.89 um and 15 fingers a
+       side, an interdigitated nfet pair of W 100 um and 16 fingers a side and
+       a 1:4 nfet mirror of unit W 94.18 um fail Magic's LU.3 or LU.2
+       (a diffusion more than 14.9 um from a tap contact).
+     - Blocks every wide device, the CSA's input device among them.
+     - The row generator measures the largest distance from a diffusion to a
+       tap contact and, above 14.5 um, puts a tap column in every gap between
+       two fingers, so every finger keeps the same surroundings.
+     - tests/test_taps.py: the threshold width of three long cells, drawn at
+       it and 0.01 um below and clean in Magic's full rules, 1.2 um past it
+       without columns failing LU.2 or LU.3, the distance of one row against
+       a hand calculation, the columns symmetric, and the rule check failing
+       a tapped cell whose ring has a gap. The three draws and a W 100 um,
+       L 20.2 um pair and mirror are in the generator sweep.
+   * - P2
+     - MiM units of 2.22 to 2.31 um fail Magic's via3.1. The via4 was placed
+       from the drawn contact, while the contact that Magic reads back from
+       GDS is the via3 cut array grown by 0.06 um, up to 0.4 um narrower.
+     - Blocks every array in that band.
+     - The via4 is placed from the contact as Magic reads it back.
+     - tests/test_capbank.py: the placement at every 10 nm size from 2 to
+       30 um, the cut array against the kit generator's GDS, and Magic's full
+       rules at 2.21, 2.22, 2.26, 2.31 and 2.32 um on either side. The sweep
+       holds a 2.26 um array.
+   * - P3
+     - The ratio bench referred each group to the mean unit of the array, which
+       about halves an error in the largest group. With 3 fF added from TOP
+       to CF0 it printed 0.91% (a pass) while CF0 against four B0 units is
+       1.79%.
+     - Can pass a failing cap_ratio.
+     - Each group is judged against its designed multiple of the smallest
+       group, the first in port order where several tie.
+     - tests/test_capbank.py: the 3 fF case on a Magic extraction of the
+       front-end array (1.79%, a fail), the worst group in each position, and
+       the tie rule. The cap_ratio row in the primitives configuration.
+   * - P4
+     - Each group's metal2 track ran under the plates of other groups, and
+       the bench held every group at AC ground, so the coupling was not seen.
+       It was 17.5% of a unit in the front-end array (B1 to CF0) and 24.2% in
+       the binary array (tt_cold, extracted).
+     - Couples TP to OUT and the bank bits to CF0 in the front end.
+     - A coupling figure with our own row at 1% of a unit. The bottom plates
+       run on shielded metal1 tracks under a dummy-net metal2 sheet, and
+       dummy-net fences fill every gap between plates. The coupling is now
+       below what the extraction reports.
+     - The capbank_coupling row in the primitives configuration, and in
+       tests/test_capbank.py the coupling of a plate against the kit's
+       coefficients and the largest coupling in either direction.
+   * - P8
+     - The parameter checks accepted L up to 100 um, read from the libs.ref
+       model files, but the combined library that the benches load bins both
+       devices only up to L 20.2 um. An L 30 um pair passes DRC and LVS and
+       then voids every bench.
+     - Voids the benches of any cell longer than 20.2 um.
+     - L is bounded at 20.2 um in every generator. A longer device is a series
+       stack, which the front end will draw.
+     - tests/test_params.py: the bins of both devices read from the combined
+       library, ngspice at L 20.2 and 20.21 um, and L 20.21 um refused in the
+       pair and mirror checks.
+   * - Smaller
+     - The common-centroid pair puts every metal3 strap on one side (GA
+       8.56 fF against GB 8.97 fF). The mirror's unit sources reach the rail
+       only at both ends of one track, so a reference unit in the middle sees
+       the largest IR drop. The primitives note did not say that a
+       common-centroid 1:1 mirror is refused.
+     - Degrades matching.
+     - The strap figure is given in the primitives note rather than moving
+       straps to the right, which costs area. Each unit source has its own
+       metal3 strap to the body ring, and the mirrors are extracted with
+       resistance. The note lists the ratios of each mirror style.
+     - The mirror ratio rows on resistive extraction, and the output range
+       rows mirror_out_* in the primitives configuration.

@@ -16,7 +16,7 @@ The library holds differential pairs, cascoded current mirrors and MiM capacitor
 | fc_capbank_cf4_b1_b2_inj1 | MiM array for the front end | cap_mim_m3_1 | CF0 4 units, B0 1, B1 2, INJ 1, one ring of dummy units | unit 4.3 x 4.3 |
 | fc_capbank_b1_b2_b4 | binary MiM array | cap_mim_m3_1 | B0 1 unit, B1 2, B2 4, one ring of dummy units | unit 4.3 x 4.3 |
 
-A pair has the ports DA, DB (drains), GA, GB (gates), S (common source) and the ring nets. A mirror has IN, OUT, G (unit gates), VC (cascode gates) and the ring nets. An array has TOP (every top plate), one port for the bottom plates of each group, DUM (the dummy units) and VSS. An nfet cell sits in a P-tap ring on VSS, which is also the body of its devices. A pfet cell sits in an N-tap ring on VDD (its body) inside a P-tap ring on VSS. Dummy transistors have gate, source and drain on the body net. The parameters of the library are in `frontcells/layout/library.toml`, and the primitives note in `doc/` describes the generators and gives their figures.
+A pair has the ports DA, DB (drains), GA, GB (gates), S (common source) and the ring nets. A mirror has IN, OUT, G (unit gates), VC (cascode gates) and the ring nets. An array has TOP (every top plate), one port for the bottom plates of each group, DUM (the dummy units) and VSS. An nfet cell sits in a P-tap ring on VSS, which is also the body of its devices. A pfet cell sits in an N-tap ring on VDD (its body) inside a P-tap ring on VSS. Dummy transistors have gate, source and drain on the body net. Where the ring alone would leave a diffusion beyond Magic's latch-up distance from a tap, every gap between two fingers takes a tap column. Device lengths stop at 20.2 um, the longest that the simulated models bin. The parameters of the library are in `frontcells/layout/library.toml`, and the primitives note in `doc/` describes the generators and gives their figures.
 
 ## Set-up
 

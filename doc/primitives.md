@@ -23,14 +23,23 @@ Routing is the same in both styles. A metal1 stub runs from every gate contact, 
 
 Each port label covers the whole length of one of its tracks. The LEF abstract written by Magic (`lef write -hide`) makes every label a pin and covers the rest of the cell with obstructions. The xschem symbol is a primitive with its pins in the order of the subcircuit, so a testbench that uses it includes the SPICE view of the cell.
 
-In one row the A side has the nearer gate and drain tracks. The mirrored row of a common-centroid pair takes the B tracks nearer, so both sides get nearly the same wiring there. An interdigitated pair keeps the difference. The wiring capacitance of the signal nets in the extracted netlists of commit 64726a8:
+In one row the A side has the nearer gate and drain tracks. The mirrored row of a common-centroid pair takes the B tracks nearer, so both sides get nearly the same wiring there. An interdigitated pair keeps the difference. The wiring capacitance of the signal nets in the extracted netlists of the CI run of commit c364cb2 (`signoff run signoff/primitives.toml`, the same at every corner):
 
 | cell | GA (fF) | GB (fF) | DA (fF) | DB (fF) |
 |---|---|---|---|---|
 | fc_pair_id_nfet_w2_l1_f4 | 4.61 | 5.61 | 5.52 | 5.67 |
 | fc_pair_cc_nfet_w2_l1_f4 | 8.56 | 8.97 | 8.76 | 8.78 |
+| fc_pair_cc_pfet_w2_l1_f4 | 8.75 | 9.16 | 9.05 | 9.07 |
 
-The common-centroid pair routes each net twice and joins the rows with metal3, so its nets carry more wiring than those of the interdigitated pair.
+The common-centroid pair routes each net twice and joins the rows with metal3, so its nets carry more wiring than those of the interdigitated pair. Its metal3 straps all sit left of the rows, GA nearest, so GA carries about 0.4 fF less than GB. Moving the B straps to the right would cost area on every pair, so we give the figure and leave the straps where they are.
+
+### Tap columns
+
+The fingers are drawn without Magic's per-device tap rings, so the cell ring is the only tap unless the row generator adds more. Magic's latch-up rules (LU.2 for N-diffusion and P-tap, LU.3 for P-diffusion and N-tap) need every diffusion within 14.915 um of a tap contact. Before it draws anything, the generator finds the largest distance from a diffusion to the contact of the innermost ring. Where that is over 14.5 um, every gap between two fingers of every row takes a tap column, and the fingers move to a pitch of the diffusion width plus 0.85 um.
+
+A column is a P-tap (nfet cells) or N-tap (pfet cells) contact as tall as the diffusions, 0.425 um from the diffusion on either side as in Magic's own guard rings. Metal1 joins it to the row's body tracks on the gate side and on the diffusion side. Every finger then has a column at the same distance on both sides, so the matched devices keep identical surroundings. No finger is more than 10.7 um from a column (L 20.2 um), so every accepted size is within reach.
+
+A long single row needs columns from a finger width of about 22.5 um, and two rows from about 11 to 16 um, because the inner edge of each of two rows sees no ring. A short row never needs them, because its middle is near the ring's sides. A test finds the threshold of three long cells, draws them at it and 0.01 um below, and runs Magic's full rules on both. It also draws each 1.2 um past the threshold without columns, where Magic reports LU.2 or LU.3. The rule check still finds the cell ring among the columns (see Layout rules).
 
 ### Parameters
 
@@ -39,11 +48,11 @@ The common-centroid pair routes each net twice and joins the rows with metal3, s
 | name | fc_ followed by lower-case letters, digits and underscores |
 | style | interdigitated or common_centroid |
 | device | nfet_01v8 or pfet_01v8 |
-| w, l | finger width 0.42 to 100 um and length 0.15 to 100 um, on a 0.01 um grid |
+| w, l | finger width 0.42 to 100 um and length 0.15 to 20.2 um, on a 0.01 um grid |
 | fingers | fingers a side, 1 to 16, even for common_centroid |
 | kit | sky130 (the default) |
 
-The upper limits are the largest model bins of the PDK (lmax and wmax of 100 um at every process corner). A parameter set that breaks a limit, misses a key, has an unknown key or a value of the wrong type raises `ParameterError` with the cell and the parameter in its message.
+The length limit is the largest bin of nfet_01v8 and pfet_01v8 in the combined model library that the benches and signoff load (lmax 20.2 um). The single-device model files under libs.ref reach 100 um, but ngspice stops on a device of 20.21 um in the combined library with "could not find a valid modelname". A longer device must be a series stack of devices within the bound, which neither the pair nor the mirror generator draws. The width limit lies inside the widest bin (wmax 1010 um). A parameter set that breaks a limit, misses a key, has an unknown key or a value of the wrong type raises `ParameterError` with the cell and the parameter in its message.
 
 The finger geometry that the routing relies on (diffusion edges, the source and drain stripes, the gate contact) is kept as offsets in `frontcells/layout/mos.py`, read from the output of Magic's generator. A test draws fingers of both devices at four sizes in Magic and compares.
 
@@ -56,7 +65,14 @@ A mirror cell holds 1 + N unit devices and as many cascodes, for a ratio of 1:N 
 | common_centroid | symmetric about the middle of the row, the odd side in the middle (OO R OO); needs an even unit count on one side |
 | interdigitated | the smaller side spread evenly over the row (the same OO R OO at 1:4, O R at 1:1) |
 
+| style | ratios it draws |
+|---|---|
+| common_centroid | 1:N and N:1 with N even (1:2, 1:4 up to 1:16), because one side must have an even count; 1:1 and odd N are refused |
+| interdigitated | every 1:N and N:1 with N from 1 to 16 |
+
 The routing is that of the pairs. The upper row has the gate tracks G and body and the diffusion tracks XR, XO (the unit drains) and body, and the unit sources go to the body track. The lower row has VC and body on its gate side and IN, OUT, XR, XO and body on its diffusion side. XR and XO are joined between the rows by metal3 straps.
+
+Each unit's source is also tied to the body ring by a metal3 strap of its own, from the body track straight up to the upper side of the ring. The body track reaches the ring only at its ends, so without the straps the units in the middle of the row, where a common-centroid reference sits, would see the most of its resistance. The mirrors are extracted with wire resistance (parasitics = "rc"), so the ratio bench sees the source wiring.
 
 | port | layer | function |
 |---|---|---|
@@ -80,30 +96,40 @@ G is not tied to IN inside the cell, so the user can connect it directly or thro
 
 The mirror testbench (`benches/mirror_ratio.sp`) runs each mirror with G on IN and VC 0.3 V from G toward the far rail. It first sweeps OUT over the supply and finds the edge of the output range, where the output current leaves a 1% band of its value at half the supply. OUT is then held in the middle of the range, and the ratio error is the output over the input current against N. The unit current is 5 uA for the nfet mirrors and 2 uA for the pfet mirror, which puts the W 2 um, L 2 um units in moderate inversion.
 
-The figures below come from `signoff run signoff/primitives.toml` at commit c9f2d17, on the extracted netlists. The ratio error is the worst over the ten corners, and the output edge is the least favourable corner (ss_hot for the nfet floor, ss_hot for the pfet top).
+The figures below come from `signoff sim signoff/primitives.toml mirror` in the CI clone of commit c364cb2, on the extracted netlists with wire resistance. The ratio error is the worst over the ten corners, and the output edge is the least favourable corner (ss_hot for the nfet floor and for the pfet top).
 
 | cell | ratio error, worst corner (%) | output range at the worst corner (V) | mismatch sigma at tt_cold (%) |
 |---|---|---|---|
-| fc_mirror_cc_pfet_w2_l2_1to10 | 0.012 (sf_cold) | 0 to 1.43 | 2.06 |
-| fc_mirror_cc_nfet_w2_l2_1to4 | 0.070 (sf_hot) | 0.35 to 1.8 | 2.16 |
-| fc_mirror_id_nfet_w2_l2_1to1 | 0.070 (sf_hot) | 0.35 to 1.8 | 2.67 |
+| fc_mirror_cc_pfet_w2_l2_1to10 | 0.0069 (sf_cold) | 0 to 1.424 | 2.05 |
+| fc_mirror_cc_nfet_w2_l2_1to4 | 0.071 (sf_hot) | 0.348 to 1.8 | 2.15 |
+| fc_mirror_id_nfet_w2_l2_1to1 | 0.070 (sf_hot) | 0.348 to 1.8 | 2.65 |
+
+Our own rows mirror_out_top_pfet_1to10 and mirror_out_floor_nfet_* hold the edge of the output range within 0.4 V of the far rail (at least 1.4 V for the pfet top, at most 0.4 V for the nfet floor).
 
 Without mismatch the units are identical and the cascodes hold the two drains within millivolts, so the systematic error stays below 0.1% against the 2% of the mirror_ratio row. Mismatch dominates. The sigma column is the standard deviation of the signed ratio error over the 40 fixed-seed samples at tt_cold, and three sigma is 6 to 8%. Our own stretch rows (mirror_ratio_3sigma_*) print mean and three sigma against the same 2%, and miss. Units of W 2 um and L 2 um would need about ten times their area to hold 2% at three sigma. The bias mirrors of the front end do not need that accuracy, so the library keeps the sizes of the plan.
 
 ## MiM arrays
 
-An array holds unit capacitors of cap_mim_m3_1, each drawn by the PDK's generator (`sky130::sky130_fd_pr__cap_mim_m3_1_draw`, nx 1 and ny 1) into a cell of its own and placed on one square grid. The active units form a core of a given number of columns, and one or two rings of dummy units surround it. Core sites left over also take dummy units. The pitch is the larger side of the metal3 plate plus the PDK's own 1.2 um array spacing, 7.36 um for the 4.3 um unit of the library.
+An array holds unit capacitors of cap_mim_m3_1, each drawn by the PDK's generator (`sky130::sky130_fd_pr__cap_mim_m3_1_draw`, nx 1 and ny 1) into a cell of its own and placed on one grid, every unit in the same orientation. The active units form a core of a given number of columns, and one or two rings of dummy units surround it. Core sites left over also take dummy units. The gaps leave room for a fence of the dummy net, 1.94 um between columns and 2.68 um between rows, because Magic's rule capm.11 keeps unrelated metal3 1.34 um from a capacitor. The pitch of the 4.3 um unit of the library is 8.10 um.
 
 Sites are given out in pairs that lie symmetric about the centre of the core, so the centroid of every group with an even unit count sits on the centre. The odd unit of a group takes the centre site, or one site of a pair, smallest group first. In the front-end array (a core of 4 by 2) CF0 and B1 are centred and B0 and INJ are 0.71 pitch out, the least that core allows. In the binary array (3 by 3) every centroid is on the centre, with two corners left as dummies.
 
 | net | wiring |
 |---|---|
 | TOP | a via4 on every active top plate, a vertical metal5 strap over each core column and a metal5 bar above the array, where the port is labelled |
-| groups | a via2 from each bottom plate to a metal2 track under the plates of its own row, and one vertical metal3 strap a group right of the array, where the port is labelled |
-| dummy net | each dummy's top plate tied to its bottom plate in metal4, the ring joined by metal3 bridges; a metal4 shield on this net runs down every gap between two facing top plates |
+| groups | a via2 and a via1 from each bottom plate down to a metal1 track of its group under its own row, and one vertical metal3 strap a group right of the array, where the port is labelled |
+| dummy net | each dummy's top plate tied to its bottom plate in metal4, the ring joined by metal3 bridges, and every shield below |
 | VSS | P-tap guard ring around the array |
 
-Columns alternate in orientation, so two bottom-plate contacts face each other and two top plates face each other. The tracks stay 0.3 um inside the plate edges, where the plates shield them from TOP, and this sets how many groups a row can serve (8 tracks under a 4.3 um unit, 4 under a 2 um unit). The parameter check refuses an array whose groups do not fit.
+The bottom plates of different groups are kept apart on every layer where they could meet:
+
+- The metal1 tracks run under a metal2 sheet on the dummy net, which is opened only round each via stack, with a metal1 shield beside every track. The tracks of a row are spread over the height of the capacitor, 0.8 to 2.4 um apart.
+- Dummy-net metal3 fills every gap between two plates, and dummy-net metal4 the gap between the bottom contact of one unit and the top plate of the next.
+- A shield runs between each two group straps.
+
+A row has room for one track for every 0.8 um of unit length, plus one (6 under a 4.3 um unit, 3 under a 2 um unit). The parameter check refuses an array whose groups do not fit.
+
+The via4 of a top plate is placed from the contact that Magic reads back from GDS, which is the centred via3 cut array grown by 0.06 um and up to 0.4 um narrower than the drawn contact. Placed from the drawn contact, units of 2.22 to 2.31 um kept only 0.17 um of contact beside the via4 and failed via3.1. A test checks the placement at every 10 nm size from 2 to 30 um, and another runs Magic's full rules on arrays at 2.21, 2.22, 2.26, 2.31 and 2.32 um on either side.
 
 | parameter | values |
 |---|---|
@@ -113,21 +139,34 @@ Columns alternate in orientation, so two bottom-plate contacts face each other a
 | dummy_net | net of the dummy units; VSS ties them to the guard ring and drops the port |
 | dummy_rings | 1 or 2; an array without a dummy ring is refused |
 
-### Ratio
+### Ratio and coupling
 
-The array testbench (`benches/cap_ratio.sp`) drives TOP with 1 V AC at 1 MHz and holds every group at AC ground through a 0 V source, whose current gives the TOP-to-group capacitance alone. The unit is the total of an array over its active units, and ratio_err_pct is the worst group against its multiple of that unit. The figures are from the extracted netlists at commit c9f2d17. They are equal at all ten corners, because no corner of the specification sets the capacitor corner.
+Every port of an array has its own 0 V source in the array testbench (`benches/cap_ratio.sp`). Each run drives one port with 1 V AC at 1 MHz, so the current in every other source reads the capacitance between the driven port and that port alone. The deck writes the capacitances to a table, and its post script (`benches/cap_ratio.py`) prints two figures for each array:
 
-| array | group | units | extracted (fF) | error (%) |
+| figure | meaning | row |
+|---|---|---|
+| ratio_err_pct | worst group against its designed multiple of the smallest group (the first in port order where several are smallest) | cap_ratio, at most 1% (locked) |
+| coupling_pct | largest capacitance between the bottom plates of two groups, as a share of that unit | capbank_coupling, at most 1% (our own) |
+
+The smallest group is the reference because a mean unit dilutes an error in the largest group. With 3 fF added from TOP to CF0 in a copy of the extracted front-end array, the mean-unit method printed 0.91% while CF0 against four B0 units is 1.79%. A test keeps that case, extracting the array with Magic, and the figure comes out at 1.79%.
+
+The old routing ran each group's metal2 track under the plates of other groups and coupled them by 17.5% of a unit in the front-end array and 24.2% in the binary array (tt_cold, extracted, before the shields). The holding of every group at AC ground hid it. The shields take it to nothing that the extraction reports. A test checks the extracted coupling of a metal2 plate under a bottom plate against the kit's area and edge coefficients (6.58 fF extracted against 6.94 fF from the coefficients).
+
+The figures below are from the CI run of commit c364cb2 (`signoff run signoff/primitives.toml`, extracted netlists). They are equal at all ten corners, because no corner of the specification sets the capacitor corner. The coupling between every two groups of both arrays is zero in the extracted netlists.
+
+| array | group | units | extracted (fF) | against the smallest group (%) |
 |---|---|---|---|---|
-| fc_capbank_cf4_b1_b2_inj1 | CF0 | 4 | 167.29 | 0.003 |
-| | B0 | 1 | 41.821 | 0.002 |
-| | B1 | 2 | 83.625 | 0.024 |
-| | INJ | 1 | 41.848 | 0.061 |
-| fc_capbank_b1_b2_b4 | B0 | 1 | 41.843 | 0.053 |
-| | B1 | 2 | 83.679 | 0.046 |
-| | B2 | 4 | 167.22 | 0.036 |
+| fc_capbank_cf4_b1_b2_inj1 | CF0 | 4 | 167.06 | −0.021 |
+| | B0 | 1 | 41.773 | reference |
+| | B1 | 2 | 83.512 | −0.042 |
+| | INJ | 1 | 41.773 | 0.000 |
+| fc_capbank_b1_b2_b4 | B0 | 1 | 41.773 | reference |
+| | B1 | 2 | 83.547 | 0.000 |
+| | B2 | 4 | 167.02 | −0.042 |
 
-The schematic gives 39.61 fF a unit, so the extraction adds about 2.2 fF a unit of wiring between TOP and the bottom plates, nearly the same for every unit. A test compares the unit with a hand calculation from the PDK's area and perimeter coefficients (2.00 fF/um2 and 0.19 fF/um at the typical corner, 40.2 fF for 4.3 by 4.3 um) and with ngspice on the schematic, within 2%. No corner of the specification sets the capacitor corner, so `signoff sim` was run by hand at commit a419be5 with a configuration under `build/` that adds tt_cold with the low and with the high resistor and capacitor models. The worst group came to 0.070% and 0.053%. At a 2 um unit the fixed coupling of each metal2 track to TOP is a larger share, and the 1-unit group of the sweep array fc_capsweep_u2_c8_a1_b6_c8 reached 0.61% (extracted, tt_cold, by hand at a419be5).
+Extra corners at tt_cold with the low and with the high resistor and capacitor models, in a scratch configuration outside the repository run on the array generator of that commit, gave 0.037% and 0.049% and no coupling.
+
+The schematic gives 39.61 fF a unit, so the extraction adds about 2.2 fF a unit of wiring between TOP and the bottom plates, nearly the same for every unit. The shields add capacitance from the bottom plates to the dummy net, 41.2 fF on CF0 of the front-end array, against 25.4 fF to ground before, 15.7 fF of which went to other groups. A test compares the unit with a hand calculation from the PDK's area and perimeter coefficients (2.00 fF/um2 and 0.19 fF/um at the typical corner, 40.2 fF for 4.3 by 4.3 um) and with ngspice on the schematic, within 2%.
 
 ## Guard rings
 
@@ -145,7 +184,7 @@ DRC and LVS leave two properties of the cells open. A guard ring is a wire to th
 | row ends | the gate, source and drain of the first and the last finger of every row are on the net of the body ring, traced through the contacts and metal up to metal3 |
 | MiM arrays | the unit count equals the full grid of core and dummy rings |
 
-A tap ring that Magic's generator draws round one device encloses only that device, so it never counts as the ring of a cell. The check fails with exit 1 when a cell breaks a rule, and with exit 2 when a layout is missing, unreadable, empty or holds another cell.
+A tap ring that Magic's generator draws round one device encloses only that device, so it never counts as the ring of a cell, and a tap column of a wide-finger row is a bar with no hole, so it never counts either. The check probes nets in the database units of the layout it reads, so a layout written on a finer grid than Magic's 1 nm is judged the same. It fails with exit 1 when a cell breaks a rule, and with exit 2 when a layout is missing, unreadable, empty, holds another cell or more than one top cell.
 
 Two planted faults in `signoff/primitives.toml` test it. Each is a patch in `tests/faults` that changes the pair generator for one cell, after which signoff rebuilds the layouts in a copy of the project and expects `make rules` to fail with the named message.
 
@@ -154,7 +193,7 @@ Two planted faults in `signoff/primitives.toml` test it. Each is a patch in `tes
 | guard_ring_deleted | fc_pair_id_nfet_w2_l1_f4 is drawn without its guard ring | "no closed P-tap ring" |
 | pair_dummies_deleted | fc_pair_cc_pfet_w2_l1_f4 is drawn without its row-end dummies, in layout and schematic alike | "is not a dummy" |
 
-A clone of commit a419be5 with the second patch applied was run by hand through `make layout`, the drc and lvs checks of signoff and `make rules`. Drc and lvs passed on all nine cells (the patched pair matched with 8 devices), and the rule check failed on that pair, which is why the check exists. The tests of the check cut a gap of one grid step (5 nm) and one of the minimum tap spacing (0.27 um) into the P-tap ring of four cells and the N-tap ring of a pfet pair, delete one dummy at either end of each row of an nfet pair, a pfet pair and a mirror, float the gate of an end dummy, remove one dummy unit of the front-end array, and feed the check missing, empty, text and truncated GDS files.
+A clone of commit a419be5 with the second patch applied was run outside CI through `make layout`, the drc and lvs checks of signoff and `make rules`. Drc and lvs passed on all nine cells (the patched pair matched with 8 devices), and the rule check failed on that pair, which is why the check exists. The tests of the check cut a gap of one grid step (5 nm) and one of the minimum tap spacing (0.27 um) into the P-tap ring of four cells and the N-tap ring of a pfet pair, delete one dummy at either end of each row of an nfet pair, a pfet pair and a mirror, float the gate of an end dummy, remove one dummy unit of the front-end array, and feed the check missing, empty, text and truncated GDS files. Tests added after a mutation probe of the check add a finger to a row, put one terminal of an end dummy on a signal net, take the n-well from under an N-tap ring, put a second top cell before and after the cell's own, add a MiM unit, add or remove a whole row, give a ring side the wrong kind of tap, join the dummies to the ring only through metal3, and rewrite a layout on a 0.5 nm grid. A gap cut into the cell ring of three tapped cells fails although every tap column is still there.
 
 ## Library
 
@@ -164,13 +203,13 @@ A clone of commit a419be5 with the second patch applied was run by hand through 
 | fc_pair_cc_nfet_w2_l1_f4 | pair, nfet, common-centroid, W 2, L 1, 4 fingers a side | 283.4 | 29.7 |
 | fc_pair_id_pfet_w2_l1_f4 | pair, pfet, interdigitated, W 2, L 1, 4 fingers a side | 287.4 | 49.4 |
 | fc_pair_cc_pfet_w2_l1_f4 | pair, pfet, common-centroid, W 2, L 1, 4 fingers a side | 398.3 | 72.9 |
-| fc_mirror_cc_pfet_w2_l2_1to10 | mirror 1:10, pfet, common-centroid, unit W 2, L 2, cascode W 2, L 0.5 | 824.8 | 144.9 |
-| fc_mirror_cc_nfet_w2_l2_1to4 | mirror 1:4, nfet, common-centroid, same sizes | 369.1 | 26.0 |
-| fc_mirror_id_nfet_w2_l2_1to1 | mirror 1:1, nfet, interdigitated, same sizes | 235.9 | 12.0 |
-| fc_capbank_cf4_b1_b2_inj1 | MiM array, CF0 4, B0 1, B1 2, INJ 1, unit 4.3 by 4.3 um | 1566.9 | 108.8 |
-| fc_capbank_b1_b2_b4 | MiM array, B0 1, B1 2, B2 4, unit 4.3 by 4.3 um | 1610.8 | 107.5 |
+| fc_mirror_cc_pfet_w2_l2_1to10 | mirror 1:10, pfet, common-centroid, unit W 2, L 2, cascode W 2, L 0.5 | 824.8 | 147.2 |
+| fc_mirror_cc_nfet_w2_l2_1to4 | mirror 1:4, nfet, common-centroid, same sizes | 369.1 | 27.6 |
+| fc_mirror_id_nfet_w2_l2_1to1 | mirror 1:1, nfet, interdigitated, same sizes | 235.9 | 12.6 |
+| fc_capbank_cf4_b1_b2_inj1 | MiM array, CF0 4, B0 1, B1 2, INJ 1, unit 4.3 by 4.3 um | 1923.0 | 205.8 |
+| fc_capbank_b1_b2_b4 | MiM array, B0 1, B1 2, B2 4, unit 4.3 by 4.3 um | 1978.2 | 193.2 |
 
-Area and wiring capacitance are the figures of the lvs and pex checks of `signoff run signoff/primitives.toml` at commit c9f2d17, where every cell passes drc (the PDK's KLayout deck and Magic's full rules), lvs, pex and lef.
+Area and wiring capacitance are the figures of the lvs and pex checks of `signoff run signoff/primitives.toml` in the CI run of commit c364cb2, where every cell passes drc (the PDK's KLayout deck and Magic's full rules), lvs, pex and lef.
 
 ## Input offset
 
@@ -187,27 +226,31 @@ The locked stretch row pair_offset (at most 2 mV) can be judged on one pair only
 
 ## Generator sweep
 
-`make sweep` builds every cell of the `tests/cases/*_sweep.toml` files into `build/sweep` and runs the drc and lvs checks of signoff on them. It is not part of CI. The pair sweep holds six pairs (both devices and styles, W from 0.42 to 10 um, L from 0.15 to 4 um, 1 to 16 fingers a side), the mirror sweep five mirrors (1:16, 16:1, 1:2 at the smallest sizes, 3:1 with W 10 um and L 4 um, 1:8 with L 8 um) and the array sweep eight arrays (units of 2 to 30 um, 1 to 16 columns, one or two dummy rings, the dummy net on VSS). At commit c9f2d17 all nineteen passed both checks.
+`make sweep` builds every cell of the `tests/cases/*_sweep.toml` files into `build/sweep` and runs the drc and lvs checks of signoff on them. It is not part of CI. The pair sweep holds nine pairs (both devices and styles, W from 0.42 to 100 um, L from 0.15 to 20.2 um, 1 to 16 fingers a side, three of them with tap columns), the mirror sweep seven mirrors (1:16, 16:1, 1:2 at the smallest sizes, 3:1 with W 10 um and L 4 um, 1:8 with L 8 um, 1:4 with units of W 94.18 um and L 10.83 um, and 16:1 with W 100 um and L 20.2 um throughout) and the array sweep nine arrays (units of 2 to 30 um and 2.26 um in the contact band, 1 to 16 columns, one or two dummy rings, the dummy net on VSS). In the clone of commit c364cb2 that CI ran, all 25 passed both checks and `make rules`.
+
+The interdigitated pfet pair of W 35.79 um, L 0.89 um and 15 fingers a side and the 1:4 mirror with units of W 94.18 um are draws that failed LU.3 and LU.2 before the tap columns. The mirror's draw had cascodes of L 90.49 um, which the length bound now refuses, so the sweep draws them at 20.2 um.
+
+Random draws of accepted sizes, built and run through the drc and lvs checks and `make rules` outside the repository, are a score for the generators and not a gate. A draw of 16 pairs and mirrors (seed 20261222, on the row generator of commit 4af89c5, which c364cb2 keeps) passed all three, 8 of them with tap columns. A draw of 14 arrays (seed 20719, on the array generator of c364cb2) passed all three, with ratio_err_pct at most 0.0185% and no coupling.
 
 ## Run times
 
-`.ci/run` was run in a fresh clone of commit 6888c26 with an empty HOME, held to two of the eight cores of a chip machine by `taskset -c 0,1`. It took 90 s in all.
+`.ci/run` was run in a fresh clone of commit c364cb2 with an empty HOME, held to two of the eight cores of a chip machine by `taskset -c 0,1`. It took 260 s in all.
 
 | step | wall time (s) |
 |---|---|
-| packages (apt and pip) | 9 |
-| tests (`make test`, 740 tests) | 32 |
-| layouts and netlists (`make layout`) | 3 |
+| packages (apt and pip) | 8 |
+| tests (`make test`, 898 tests) | 70 |
+| layouts and netlists (`make layout`) | 2 |
 | layout rules (`make rules`) | below 1 |
-| `signoff run signoff/primitives.toml` | 46 |
+| `signoff run signoff/primitives.toml` | 180 |
 
 | signoff check | wall time (s) |
 |---|---|
 | lock, rebuilt, lef | below 1 each |
 | faults (two planted faults, each rebuilding the layouts in a copy) | 5 |
 | drc | 7 |
-| pex | 7 |
-| lvs | 7 |
-| spec (pair and mirror testbenches with 40 mismatch samples at tt_cold, all three at ten corners) | 40 |
+| pex | 5 |
+| lvs | 5 |
+| spec (pair and mirror testbenches with 40 mismatch samples at tt_cold, all three at ten corners, the array bench with one run for each port) | 174 |
 
-The checks run side by side, so their times add up to more than the run.
+The checks run side by side, so their times add up to more than the run. The spec check grew from 40 s, because the array bench now drives every port of both arrays in turn and the mirrors are extracted with resistance.
