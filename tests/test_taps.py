@@ -25,10 +25,9 @@ CASES = {
 }
 
 
-def make(case, w, suffix=""):
+def make(case, w):
     check, base = CASES[case]
-    values = dict(base, w=w, name=base["name"] + suffix)
-    return check(values)
+    return check(dict(base, w=w))
 
 
 def generator(params):
