@@ -76,7 +76,6 @@ class Rows:
     straps: dict  # net -> x of its metal3 strap
     left: int
     right: int
-    tapped: bool = False  # tap columns between the fingers
 
     @property
     def tracks(self):
@@ -146,7 +145,7 @@ def arrange(plans, tapped):
             straps[net] = left - STRAP_CLEARANCE - STRAP // 2 - k * STRAP_PITCH
         if straps:
             left = min(straps.values()) - STRAP // 2 - STRAP_CLEARANCE
-    return Rows(rows, straps, left, right, tapped)
+    return Rows(rows, straps, left, right)
 
 
 # LATCH-UP
@@ -198,15 +197,16 @@ def place_rows(script: MagicScript, plans):
     placed = arrange(plans, tapped=False)
     if reach(placed) > TAP_REACH:
         placed = arrange(plans, tapped=True)
-        if reach(placed) > TAP_REACH:
-            raise ValueError(f"a diffusion lies {reach(placed) / 1000:.2f} um from a tap even with tap columns")
+        distance = reach(placed)
+        if distance > TAP_REACH:
+            raise ValueError(f"a diffusion lies {distance / 1000:.2f} um from a tap even with tap columns")
 
     script.comment("fingers and stubs")
     half = STUB // 2
     for row in placed.rows:
         plan, finger = row.plan, row.plan.finger
         sign = -1 if row.flipped else 1
-        pitch = finger_pitch(finger, placed.tapped)
+        pitch = finger_pitch(finger, row.tapped)
         for i, role in enumerate(plan.pattern):
             x = row.x + i * pitch
             script.place(plan.unit, x, row.y, "v" if row.flipped else "")
@@ -222,7 +222,7 @@ def place_rows(script: MagicScript, plans):
                 script.paint("m1", xs - half, y_mid, xs + half, track.y - sign * TRACK // 2)
                 script.via1(xs, track.y)
                 track.xs.append(xs)
-    if placed.tapped:
+    if any(row.tapped for row in placed.rows):
         draw_tap_columns(script, placed)
     return placed
 
