@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout rules signoff test views sweep clean
+.PHONY: all layout rules signoff test views sweep sizing sizing-params sizing-benchmark clean
 
 all: signoff
 
@@ -18,6 +18,17 @@ signoff: layout rules
 
 test:
 	$(PYTHON) -m pytest -q
+
+# input-device sizing: the note, its plot and the CSA's operating point, from the committed kit parameters
+sizing:
+	SIZING_JOBS=$(JOBS) $(PYTHON) -m frontcells.sizing.note
+
+# kit parameters of the sizing code, from short ngspice runs at every corner (committed, not run by CI)
+sizing-params:
+	$(PYTHON) -m frontcells.sizing.extract --jobs $(JOBS)
+
+sizing-benchmark:
+	$(PYTHON) -m frontcells.sizing.note --benchmark
 
 # committed views, compared with the built ones by the rebuilt check
 views: layout

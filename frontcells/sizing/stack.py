@@ -1,0 +1,100 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from .spice import CHARGE
+
+DRAIN_V = 0.5  # IN, near M1's gate voltage
+GATE_SWEEP = (0.2, 1.4, 0.0005)
+NOISE_BAND = (1.0, 1e8)  # Hz
+POINTS_PER_DECADE = 10
+INSTANCE_L_MAX = 20.0
+SPECTRUM = "spectrum.txt"
+COUPLING_FREQUENCY = 1e5
+
+
+class StackError(spice.SpiceError):
+    pass
+
+
+def deck(corner, width, length, count, current, kit=spice.KIT):
+    nodes = ["d"] + [f"n{index}" for index in range(1, count)] + ["0"]
+    lines = [f"* noise of the input sink stack at {corner.name}", spice.header(corner, kit),
+             "VG g 0 0 AC 1", f"VD d 0 {DRAIN_V}"]
+    lines += [f"XM{index} {nodes[index]} g {nodes[index + 1]} 0 sky130_fd_pr__nfet_01v8 W={width:g} L={length:g} nf=1"
+              for index in range(count)]
+    lines += ["HS out 0 VD 1", ".control", "set num_threads=1",
+              f"dc VG {GATE_SWEEP[0]} {GATE_SWEEP[1]} {GATE_SWEEP[2]}", "let id = abs(i(VD))",
+              f"meas dc gate find v(g) when id={current:.6g}", "set gatev = $&gate", "alter VG dc = $gatev", "op",
+              "let id = abs(i(VD))", "echo current = $&id", "echo gate = $gatev",
+              f"noise v(out) VG dec {POINTS_PER_DECADE} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}", "setplot previous",
+              f"wrdata {SPECTRUM} onoise_spectrum", "echo written = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stack_noise(corner, width, length, count, current, folder, kit=spice.KIT):
+    """Gate voltage and drain noise spectrum of a series stack at its current, drain on IN."""
+    if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
+        raise ValueError(f"stack current must be positive, got {current!r}")
+    if not (isinstance(count, int) and count >= 1 and math.isfinite(width) and width >= 0.42
+            and math.isfinite(length) and 0.15 <= length <= INSTANCE_L_MAX):
+        raise ValueError(f"stack of {count} x W {width} L {length} um is outside the kit's bins")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / SPECTRUM).unlink(missing_ok=True)
+    values = spice.run(deck(corner, width, length, count, current, kit), folder, "stack")
+    return _spectrum(values, current, folder)
+
+
+def reset_deck(corner, width, length, well, current, drain_v, kit=spice.KIT):
+    body = "vdd" if well == "vdd" else "s"
+    lines = [f"* noise of the reset at {corner.name}", spice.header(corner, kit),
+             f"VDD vdd 0 {corner.vdd}", "VS s 0 1.0 AC 1", f"VD d 0 {drain_v}",
+             f"XMF d 0 s {body} sky130_fd_pr__pfet_01v8 W={width:g} L={length:g} nf=1",
+             "HS out 0 VD 1", ".control", "set num_threads=1",
+             f"dc VS {drain_v + 0.05:.3f} {corner.vdd:.3f} 0.0005", "let id = abs(i(VD))",
+             f"meas dc source find v(s) when id={current:.6g}", "set sourcev = $&source",
+             "alter VS dc = $sourcev", "op", "let id = abs(i(VD))", "echo current = $&id", "echo gate = $sourcev",
+             f"ac lin 1 {COUPLING_FREQUENCY:g} {COUPLING_FREQUENCY:g}",
+             f"let coupling = imag(i(VD))/(2*pi*{COUPLING_FREQUENCY:g})", "echo coupling = $&coupling",
+             f"noise v(out) VS dec {POINTS_PER_DECADE} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}", "setplot previous",
+             f"wrdata {SPECTRUM} onoise_spectrum", "echo written = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def reset_noise(corner, width, length, well, current, folder, drain_v=0.55, kit=spice.KIT):
+    """Source voltage (the baseline), drain noise spectrum and source-to-drain coupling capacitance of the
+    reset at its current, gate on VSS and drain on IN. A negative coupling takes charge from Cf."""
+    if well not in ("vdd", "out"):
+        raise ValueError(f"the reset's n-well goes to 'vdd' or 'out', not {well!r}")
+    if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
+        raise ValueError(f"reset current must be positive, got {current!r}")
+    if not (math.isfinite(width) and width >= 0.42 and math.isfinite(length) and 0.15 <= length <= INSTANCE_L_MAX):
+        raise ValueError(f"reset W {width} L {length} um is outside the kit's bins")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / SPECTRUM).unlink(missing_ok=True)
+    values = spice.run(reset_deck(corner, width, length, well, current, drain_v, kit), folder, "reset_noise")
+    bias, frequency, density = _spectrum(values, current, folder)
+    if "coupling" not in values or not math.isfinite(values["coupling"][-1]):
+        raise StackError(f"{folder}: the reset's coupling was not printed")
+    return bias, frequency, density, values["coupling"][-1]
+
+
+def _spectrum(values, current, folder):
+    """(bias, frequency, density in A^2/Hz) of a noise run, after checking that it reached its current."""
+    try:
+        measured, bias = values["current"][-1], values["gate"][-1]
+        values["written"]
+    except KeyError as missing:
+        raise StackError(f"{folder}: noise run printed no {missing}") from None
+    if not (math.isfinite(measured) and abs(measured / current - 1.0) < 0.01):
+        raise StackError(f"{folder}: bias search reached {measured!r} A, not {current:.4g} A")
+    try:
+        data = np.loadtxt(Path(folder) / SPECTRUM, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise StackError(f"{folder}: noise spectrum not read: {error}") from None
+    expected = int(round(math.log10(NOISE_BAND[1] / NOISE_BAND[0]) * POINTS_PER_DECADE)) + 1
+    if data.shape[0] != expected or data.shape[1] < 2 or not np.all(np.isfinite(data[:, :2])):
+        raise StackError(f"{folder}: noise spectrum has {data.shape[0]} rows, not {expected}")
+    return bias, data[:, 0], data[:, 1] ** 2
