@@ -267,7 +267,7 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=spice.ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "frontcells/sizing"], cwd=spice.ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "frontcells/sizing/*.py"], cwd=spice.ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
