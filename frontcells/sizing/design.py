@@ -49,6 +49,8 @@ CF_UNIT_TARGET = 20e-15
 CF0_UNITS = 8
 BIT_UNITS = (1, 2)
 CINJ_UNITS = 2
+CF_MAX = 225e-15  # about 220 fF, the largest Cf that the return allows (design review, P9)
+BANK_CHOICES = ((1, 1), (1, 2), (1, 3), (2, 3))  # bank bits in units, for the table of the largest Cf
 MIM_GRID = 0.01  # um
 C_WIRING = 50e-15  # IN wiring, the reset and Mb drains, the MiM top-plate parasitics
 

@@ -248,8 +248,13 @@ def run(work=WORK):
     out["formula"] = formula
     slopes = {row["corner"]: row["slope"] for row in formula if row["well"] == design.WELL}
 
+    # input sink, picked at the top of the spread that the guessed Ir would need
+    guess_high = (guess + leakage) / (1.0 - design.IB_SPREAD) * (1.0 + design.IB_SPREAD)
+    out["mb_rows"], mb_count = mb_choice(corners, kit, guess_high, work / "mb")
+    out["mb_count"] = mb_count
+    mb_probe = mb_count
+
     # the checked Ir at the hot corners, the n-well as chosen
-    mb_probe = design.MB_COUNTS[len(design.MB_COUNTS) // 2]
     starts = {row["corner"]: row["ir"] for row in formula if row["well"] == design.WELL}
     checked = _parallel(lambda item: checked_current(item, cf_high, starts[item.name], reset_w, reset_l, mb_probe,
                                                      work / f"return_{item.name}", leakage), [(item,) for item in hot])
@@ -265,9 +270,7 @@ def run(work=WORK):
     ib_high = ib_nominal * (1.0 + design.IB_SPREAD)
     out.update(ir_low=ir_low, ib_low=ib_low, ib_nominal=ib_nominal, ib_high=ib_high)
 
-    # input sink and the measured noise of Mb and the reset
-    out["mb_rows"], mb_count = mb_choice(corners, kit, ib_high, work / "mb")
-    out["mb_count"] = mb_count
+    # measured noise of Mb and the reset at the top of the spread
     reset_runs = _parallel(lambda item: stack.reset_noise(item, reset_w, reset_l, design.WELL, ib_high - leakage,
                                                           work / f"reset_noise_{item.name}"),
                            [(item,) for item in corners])
@@ -311,6 +314,10 @@ def run(work=WORK):
     out["budget_shot"] = worst_over_corners(front, corners, kit, environments, shot)[0]
     out["curves"] = curves(front, typical, kit, measured[typical.name])
     out["kit_table"] = kit_table(kit, typical)
+
+    # the largest Cf against its Ib and ENC
+    ratio = ir_low / max(starts[item.name] for item in hot)
+    out["cf_rows"] = cf_choice(front, corners, kit, environments, measured, formula, ratio, leakage, limit)
 
     # spread of Ib
     out["spread"] = spread_that_fits(front, ib_low, corners, kit, environments, measured, limit)
@@ -389,4 +396,27 @@ def second_simulations(front, corner, kit, environment, measured, folder):
                                   * (c_total + simulated["c_in"]) ** 2) / CHARGE
         rows.append({"label": label, "front": item, "model": model, "simulated": simulated,
                      "model_white_enc": model_enc, "simulated_white_enc": simulated_enc, "c_total": c_total})
+    return rows
+
+
+def cf_choice(front, corners, kit, environments, measured, formula, checked_ratio, leakage, limit):
+    """The return's least Ib and the ENC at the top of Ib's spread for each count of bank units.
+
+    Ir scales with the formula at the largest Cf, corrected by the ratio of the checked Ir to the
+    formula's at the chosen count.
+    """
+    rows = []
+    slopes = {row["corner"]: row["slope"] for row in formula if row["well"] == front.well}
+    for extra in design.BANK_CHOICES:
+        bits = tuple(extra)
+        cf_high = (front.cf0_units + sum(bits)) * front.cf_unit
+        ir = max(reset.least_ir(cf_high, item.param("qfull"), slopes[item.name], design.RETURN_LIMIT)
+                 for item in corners if item.name in design.CHECK_CORNERS) * checked_ratio
+        ib_low = ir + leakage
+        ib_high = ib_low / (1.0 - design.IB_SPREAD) * (1.0 + design.IB_SPREAD)
+        trial = replace(front, bit_units=bits, ib=ib_high)
+        result, worst = worst_over_corners(trial, corners, kit, environments, measured)
+        rows.append({"bits": bits, "cf_high": cf_high, "ib_low": ib_low, "ib_high": ib_high, "worst": worst,
+                     "enc": float(result[worst][1]["total"]), "fits": float(result[worst][1]["total"]) <= limit
+                     and cf_high <= design.CF_MAX * (1 + 1e-9)})
     return rows

@@ -210,13 +210,30 @@ A transient run of the reset, Mb ({out['mb_probe']} instances), Cf and the detec
 - With the n-well on OUT the slope is larger, so the least Ir rises by about {_well_ratio(formula_rows):.0%} and the baseline falls by about {_well_drop(formula_rows) * 1e3:.0f} mV. The n-well stays on {front.well.upper()}.
 """)
     parts.append(f"""
-Mb is a stack of W {design.MB_W} um, L {design.MB_L:g} um instances, W 0.42 um being avoided because it stops ngspice at L 20 um at the ss corners. Its noise at the top of Ib's spread comes from a .noise run of each stack alone at {typical}, weighted by the ideal CR-RC; the fewest instances within {design.MB_ENC_SHARE:.0%} of the quietest stack are taken, with V_DSsat (EKV) at most {design.MB_VDSAT_MAX} V at every corner.
+Mb is a stack of W {design.MB_W} um, L {design.MB_L:g} um instances, W 0.42 um being avoided because it stops ngspice at L 20 um at the ss corners. Its noise at the top of the spread that Ir {design.IR_GUESS * 1e9:g} nA would need comes from a .noise run of each stack alone at {typical}, weighted by the ideal CR-RC; the fewest instances within {design.MB_ENC_SHARE:.0%} of the quietest stack are taken, with V_DSsat (EKV) at most {design.MB_VDSAT_MAX} V at every corner.
 
 """)
     parts.append(_table(["instances", "largest V_DSsat (V)", "ENC (e- rms)", "share of 2qIb", "picked"],
                         [[row["count"], f"{row['vdsat_max']:.2f}", f"{row['enc']:.0f}", f"{row['share']:.2f}",
                           "yes" if row["count"] == front.mb_count else ""] for row in out["mb_rows"]]))
     parts.append("\n")
+    fitting = [row for row in out["cf_rows"] if row["fits"]]
+    largest = max(fitting, key=lambda row: row["cf_high"]) if fitting else None
+    parts.append(f"""
+The largest Cf sets the Ir that the return needs (P9). For each bank, Ir is scaled from the formula at the hot corners by the ratio that the checks gave, and the ENC is taken at the top of Ib's spread at the worst corner. The largest Cf is held to about {design.CF_MAX * 1e15:.0f} fF.
+
+""")
+    parts.append(_table(["bank bits (units)", "largest Cf (fF)", "lowest Ib (nA)", "top of spread (nA)",
+                         "worst corner", "ENC (e- rms)", "fits"],
+                        [[" and ".join(str(bit) for bit in row["bits"]), f"{row['cf_high'] * 1e15:.0f}",
+                          f"{row['ib_low'] * 1e9:.2f}", f"{row['ib_high'] * 1e9:.2f}", row["worst"],
+                          f"{row['enc']:.0f}", "yes" if row["fits"] else "no"] for row in out["cf_rows"]]))
+    if largest is not None and tuple(largest["bits"]) == tuple(front.bit_units):
+        choice = (f"The bank of {' and '.join(str(bit) for bit in front.bit_units)} units is the largest that fits, "
+                  f"and is the one drawn.")
+    else:
+        choice = "**The bank drawn is not the largest that fits; the table above is the one to follow.**"
+    parts.append("\n\n" + choice + "\n")
     worst_rule = max(out["rule_50mv"], key=lambda row: row["product"] / row["needed"])
     parts.append(f"""
 The 50 mV rule of the slide "Discharge Network (Reset)", R_F I_S >> 4kT/2q, on the reset as built at nominal Ib: R_F = nUT/Ir is {worst_rule['r_f'] / 1e6:.1f} Mohm at {worst_rule['corner']}, so R_F I_S is {worst_rule['product'] * 1e3:.2f} mV against {worst_rule['needed'] * 1e3:.0f} mV, the closest of the ten corners. The rule is not met at any corner. Even R_F I_S = 4kT/2q, with no margin, needs R_F of {worst_rule['r_needed'] / 1e6:.0f} Mohm, which this reset gives only at an Ir of {out['rule_ir'] * 1e12:.0f} pA, and the return at the largest Cf would then take {out['rule_return'] * 1e6:.0f} us against {design.RETURN_LIMIT * 1e6:g} us. A reset that meets the return row cannot meet the rule, because the rule asks for an Ir no larger than Is while the return needs Ir near Q/(20 us).
@@ -334,7 +351,7 @@ def _matching_text(out):
     for name in failing:
         result = out["matching"][name]
         low = [row for row in result["moderate"] if not row["passes"]]
-        reasons.append(f"{name} (" + ", ".join(f"Cd {row['c_source'] * 1e12:g} pF at IC {row['ic']:.3f}"
+        reasons.append(f"{name} (" + ", ".join(f"Cd {row['c_source'] * 1e12:g} pF at IC {row['ic']:.3g}"
                                                for row in low) + ")")
     return ("The check fails at " + ", ".join(reasons) + ". There the white optimum lies just below IC "
             f"{design.MODERATE[0]:g}, at the edge of weak inversion, while its C_G/C_S stays well below 1/3 and falls "
@@ -397,7 +414,7 @@ def finish(out):
     out["slope_typical"] = next(row["slope"] for row in out["formula"]
                                 if row["corner"] == typical.name and row["well"] == front.well)
     out["amplifier_gain"] = reset.GAIN
-    out["mb_probe"] = design.MB_COUNTS[len(design.MB_COUNTS) // 2]
+    out["mb_probe"] = out["mb_count"]
     out["reset_pick"] = out["reset"]
     out["kit_commit"] = out["kit"].commit
     out["kit_pdk"] = out["kit"].pdk

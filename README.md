@@ -18,6 +18,18 @@ The library holds differential pairs, cascoded current mirrors and MiM capacitor
 
 A pair has the ports DA, DB (drains), GA, GB (gates), S (common source) and the ring nets. A mirror has IN, OUT, G (unit gates), VC (cascode gates) and the ring nets. An array has TOP (every top plate), one port for the bottom plates of each group, DUM (the dummy units) and VSS. An nfet cell sits in a P-tap ring on VSS, which is also the body of its devices. A pfet cell sits in an N-tap ring on VDD (its body) inside a P-tap ring on VSS. Dummy transistors have gate, source and drain on the body net. Where the ring alone would leave a diffusion beyond Magic's latch-up distance from a tap, every gap between two fingers takes a tap column. Device lengths stop at 20.2 um, the longest that the simulated models bin. The parameters of the library are in `frontcells/layout/library.toml`, and the primitives note in `doc/` describes the generators and gives their figures.
 
+## Input-device sizing
+
+The front end's input device, its cascode, the input sink, the reset and the feedback capacitors are sized by `frontcells/sizing/` with the EKV method of the reference slides (Microelectronics for Radiation Detectors, "Input Transistor in CMOS" to "Discharge Network (Reset)"). Its model parameters come from short ngspice runs of the kit at the ten locked corners and are committed as `frontcells/sizing/kit_params.json`.
+
+| command | writes |
+|---|---|
+| `make sizing-params` | `frontcells/sizing/kit_params.json`, the kit parameters (minutes; not run by CI) |
+| `make sizing` | `doc/sizing.md` with its plot, and `frontcells/sizing/csa_point.toml`, the operating point that the CSA schematic reads |
+| `make sizing-benchmark` | `frontcells/sizing/benchmark.toml`, the time of the M1 sweep |
+
+CI runs `make sizing` and fails when the committed note or operating point differs from the fresh one.
+
 ## Set-up
 
 Two commands, run from the top of the repository:
@@ -27,7 +39,7 @@ make        # builds every layout and netlist from source, then runs sign-off on
 make test   # runs the tests that CI runs
 ```
 
-`.ci/run` is what CI runs in a fresh clone. It installs the Debian and Python packages that the project uses, runs `make test`, builds every layout from source, runs the layout rule check (`make rules`, guard rings and dummies, which DRC and LVS do not see), runs `signoff run` on every configuration under `signoff/`, and prints `signoff/pending`.
+`.ci/run` is what CI runs in a fresh clone. It installs the Debian and Python packages that the project uses, runs `make test`, writes the sizing note again (`make sizing`) and compares it with the committed one, builds every layout from source, runs the layout rule check (`make rules`, guard rings and dummies, which DRC and LVS do not see), runs `signoff run` on every configuration under `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
@@ -57,7 +69,7 @@ The limits files are copies of the locked specification and are never edited. Th
 
 | folder | contents |
 |---|---|
-| frontcells/ | Python package, with layout/ for the generators |
+| frontcells/ | Python package, with layout/ for the generators and sizing/ for the input-device sizing |
 | signoff/ | sign-off configurations, the locked limits copies and the pending list |
 | views/ | committed SPICE schematics, LEF abstracts and xschem symbols of the library, written by `make views` |
 | benches/ | ngspice testbenches that the sign-off configurations name |
