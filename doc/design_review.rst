@@ -12,10 +12,11 @@ a row of the primitives configuration.
 
 The repository holds the guard-ring generator, the differential-pair,
 cascoded-mirror and MiM-array generators, their library and the benches of the
-primitives, and the layout rule check with its two planted faults. No front
-end, driver or sizing code exists yet, so most rows name the pending-list step
-that will cover them. The last column is updated when that
-test or run is in CI.
+primitives, the layout rule check with its two planted faults, and the sizing
+code of the input device (frontcells/sizing, with its note doc/sizing.md,
+which CI writes again with ``make sizing`` and compares). No front end or
+driver exists yet, so many rows name the pending-list step that will cover
+them. The last column is updated when that test or run is in CI.
 
 Design review of the plan
 -------------------------
@@ -40,9 +41,13 @@ Design review of the plan
        Ib taken from IREF through a fixed ratio that spreads by at most 10%.
        The reset is widened so that it stays in weak inversion (see R11), and
        code 3 is part of the recovery bench.
-     - Not covered yet. The recovery bench of the front end at every code, with
-       code 3 included, in the frontend configuration (todo:frontend:schematic,
-       then frontend:spec:baseline_return).
+     - The sizing code sets Ib from the return at code 3 (219 fF) at every
+       hot corner: the formula with the reset's slope from a DC run, checked
+       by a transient run of the reset, Mb, Cf and the detector, which gave
+       19.6 us against the formula's 19.95 us (doc/sizing.md, section Reset
+       and Ib; tests/test_sizing_reset.py). The recovery bench of the front
+       end at every code (todo:frontend:schematic, then
+       frontend:spec:baseline_return) is still to come.
    * - R2
      - At tt_hot with Ib of 5 nA, the reset, Mb at IC 10 to 20, M2 with the
        output sink, and M1's white and 1/f terms add up to 335 to 360 e-
@@ -53,9 +58,12 @@ Design review of the plan
        gate area, M2's Vov, M1 current and the largest Cf before the schematic
        is frozen. If it cannot, enc is carried as unmet with its analysis and
        best figure.
-     - Not covered yet. The sizing sweep (todo:sizing:ekv), then the ENC bench
-       at every corner (frontend:spec:enc) and its transient cross-check
-       (frontend:spec:enc_crosscheck).
+     - The sizing budget at every corner, worst code, with Ib at the top of
+       its spread: 331 e- at tt_hot and 341 e- at ss_hot, the worst corner,
+       against 350 e- (doc/sizing.md, section Budget). Mb at IC 10 or more was
+       not taken, because the kit's model gives Mb's stack nearly the same
+       noise at any length (P10). The ENC bench (frontend:spec:enc) and its
+       cross-check are still to come.
    * - R3
      - With the fold node at 1.6 V, M2 has 0.20 V across it against a Vdsat of
        0.23 to 0.30 V. Its output resistance collapses, the open-loop gain
@@ -94,10 +102,13 @@ Design review of the plan
      - The sizing code evaluates the rule on the reset as built and reports it
        unmet, with its figure. Its parallel noise term is built from Is, Ir and
        Mb as the CSA carries them.
-     - Not covered yet. The rule evaluation in the sizing code
-       (todo:sizing:reset_50mv) and the comparison with simulated ENC at 2, 5
-       and 10 pF (todo:sizing:agreement_cd_2p, todo:sizing:agreement_cd_5p,
-       todo:sizing:agreement_cd_10p).
+     - The sizing code evaluates the rule on the reset as built: R_F I_S of
+       0.92 mV against 44 mV at the closest corner, and a return of about
+       800 us at the Ir that would meet it (doc/sizing.md, section Reset and
+       Ib; todo:sizing:reset_50mv carries the figure). Its parallel terms come
+       from Is, Ir and Mb as the CSA carries them. The comparison with the
+       simulated ENC at 2, 5 and 10 pF (todo:sizing:agreement_cd_*) waits for
+       the CSA.
    * - R6
      - Neither term of the return depends on Mf's W/L, so a minimum-length
        reset returns faster, not slower. Its baseline drops to about IN plus a
@@ -140,8 +151,10 @@ Design review of the plan
      - Blocks enc.
      - Mb in strong inversion and more M1 gate area, as in R2. The estimate
        after these fixes is 300 to 320 e-.
-     - Not covered yet. The sketch is not part of this repository. The sizing
-       sweep (todo:sizing:ekv) and the ENC bench (frontend:spec:enc).
+     - The sizing budget, which gives M1 white 130 e-, M1 1/f 157 e-, Mb
+       192 e- and the reset 146 e- at tt_hot for M1 at W 2050 um and L
+       0.15 um (doc/sizing.md, section Budget). The ENC bench
+       (frontend:spec:enc) is still to come.
    * - R10
      - A 1:10 mirror that feeds M2 from an unfiltered diode added about
        290 e-, because the noise of the diode reaches the fold node multiplied
@@ -162,9 +175,10 @@ Design review of the plan
      - Blocks baseline_return.
      - The reset is drawn at W 4 to 8 um, and its n-well connection is chosen
        against M3's headroom at the cold corners.
-     - Not covered yet. The recovery bench at every code
-       (frontend:spec:baseline_return) in todo:frontend:schematic, with the
-       headroom at the cold corners read from the same schematic.
+     - The sizing code picks a reset of W 1 um and L 2.5 um with its n-well
+       on VDD (doc/sizing.md, section Reset and Ib), whose baseline is 0.87 to
+       1.12 V over the corners. The recovery bench at every code and the
+       headroom at the cold corners come with todo:frontend:schematic.
    * - Correction
      - The review records that the kit's nfet_01v8 and pfet_01v8 models stop
        at L 20.2 um, so that a single instance of Mb (near 1 mm of L) or of a
@@ -300,7 +314,8 @@ Findings after the primitive library
 P1 to P4, P8 and the smaller findings come from a random draw of generator
 sizes through DRC, LVS and the layout rule check, and from a second simulation
 of the benches of the primitives. P5 to P13 belong to the sizing code and the
-front end, which are not built yet.
+front end. The sizing code covers P5 to P7, P9, P10 and P12 with its own
+runs; the front end, which covers the rest, is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -361,6 +376,79 @@ front end, which are not built yet.
      - The capbank_coupling row in the primitives configuration, and in
        tests/test_capbank.py the coupling of a plate against the kit's
        coefficients and the largest coupling in either direction.
+   * - P5
+     - The requirement asks for a check of the optimum against C_G near C_S/3
+       in weak inversion, while the slide "Input Transistor in CMOS" gives
+       C_S/3 in strong inversion and C_G toward zero in weak inversion.
+     - Voids the check of requirement 2 as written.
+     - Both limits of the slide are checked on its own problem (C2), the
+       optimum's C_G/C_S and IC are printed, and the note says how the slide
+       reads against the wording.
+     - doc/sizing.md, sections Capacitive matching on the slide's problem and
+       Input device (C_G/C_S and IC of every optimum), and
+       tests/test_sizing_model.py.
+   * - P6
+     - C_G from the slide's formula lies 20 to 25% below the gate capacitance
+       of an ngspice AC run at IC near 0.07, and the slide's gamma_c tends to
+       0.763 rather than 2/3.
+     - Makes the sizing ENC optimistic on the series terms.
+     - The code uses the EKV charge form of gamma_c, which tends to 2/3, and
+       reports its gm and C_G against ngspice at the plan's point and at the
+       chosen one.
+     - doc/sizing.md, section Second simulations: an AC run of M1 with its
+       drain held by M1c gives C_in 19.8% above the model at W 1000 um, L
+       0.5 um and 13.8% above it at the chosen point, and gm 2.6% and 4.3%
+       below it (tests/test_sizing_crosscheck.py for the run itself).
+   * - P7
+     - The kit's pfet_01v8 gives about half the shot-noise power of a
+       weak-inversion device, and the reset's high-pass lowers every parallel
+       term further.
+     - Makes a parallel term from 2qI pessimistic against simulation.
+     - The code takes the noise of the reset and of Mb from .noise runs of
+       each alone, weights it itself, and prints the budget with 2qI beside
+       it.
+     - doc/sizing.md, section Budget: the reset gives 0.48 of 2qIr after the
+       weighting at tt_hot, Mb 0.82 of 2qIb, and the two columns differ by 44
+       to 61 e- at each corner. The kit parameter file holds the share of 2qI
+       of both devices at every length and level.
+   * - P9
+     - The plan's CSA missed enc at every hot corner (391 to 398 e-), and the
+       best variant needed an Ib that broke the return at 280 fF.
+     - Blocks enc.
+     - Every lever at once, with Ib from a checked return.
+     - doc/sizing.md, section Budget: M1 at L 0.15 um, the n-well on VDD, the
+       largest Cf of 219 fF and Ib from the checked return close the budget
+       at 341 e- at the worst corner. The table of the largest Cf shows the
+       ENC at each bank. The ENC bench of the CSA is still to come
+       (frontend:spec:enc).
+   * - P10
+     - Mb's noise stays near 2qIb at any stack length in the kit's model.
+     - Takes away the fix of R2.
+     - The budget counts Mb as a .noise run of its stack gives it.
+     - doc/sizing.md, section Reset and Ib: the stack's weighted noise falls
+       only from 208 to 196 e- between 6 and 30 instances, so the fewest
+       within 1% of the quietest are drawn.
+   * - P11
+     - An nfet_01v8 of W 0.42 um and L 20 um stops ngspice at both ss corners.
+     - Voids every ss bench.
+     - Mb is a stack of W 0.5 um, L 10 um instances.
+     - The sizing code's stack runs at ss_cold and ss_hot (doc/sizing.md). The
+       front-end benches come with todo:frontend:schematic.
+   * - P12
+     - A reset of W 8 um and L 20 um puts about -108 fF across Cf in the kit's
+       charge model.
+     - Breaks trim_gain.
+     - A small reset at W/L 0.4.
+     - doc/sizing.md, section Reset and Ib: an AC run of each candidate gives
+       -2.0, -8.1 and -32.3 fF for L 2.5, 5 and 10 um, and the code picks the
+       largest whose coupling moves the code 3 to code 0 ratio by at most
+       0.5% (W 1 um, L 2.5 um). The trim bench of the CSA is still to come.
+   * - P13
+     - Electron collection makes inl and the code ratio fail.
+     - Blocks inl and trim_gain if taken.
+     - The plan keeps hole collection.
+     - Not covered yet. The linearity and trim benches of the front end
+       (todo:frontend:schematic).
    * - P8
      - The parameter checks accepted L up to 100 um, read from the libs.ref
        model files, but the combined library that the benches load bins both
@@ -385,3 +473,62 @@ front end, which are not built yet.
        resistance. The note lists the ratios of each mirror style.
      - The mirror ratio rows on resistive extraction, and the output range
        rows mirror_out_* in the primitives configuration.
+
+Reviews of the changed plan
+---------------------------
+
+C2 to C4 and E1 belong to the sizing code and are covered by its runs. C1 is
+covered by the length bound of P8, and C5, E2 and E3 come with the front end
+(todo:frontend:schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 13 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2
+     - A check of C_G near C_S/3 at the real optimum cannot fail, and a code
+       with the strong-inversion gm everywhere would seem to agree.
+     - Voids the check of requirement 2.
+     - The check runs on the slide's problem, with a strong-inversion case
+       within 10% of C_S/3 and cases at Cd of 2, 5 and 10 pF in moderate
+       inversion well below it.
+     - doc/sizing.md, section Capacitive matching: 0.308 of C_S at IC 44 and
+       0.092, 0.061 and 0.044 at IC 0.27, 0.15 and 0.10 at tt_hot. The Cd
+       10 pF case falls to IC 0.090 at ss_hot and 0.0998 at sf_hot, just
+       below moderate inversion, and fails there (a listed miss). In
+       tests/test_sizing_model.py the strong-inversion gm used everywhere
+       fails the moderate cases.
+   * - C3
+     - Without a cascode the Miller gain of 4 to 8 multiplies M1's gate-drain
+       overlap onto IN.
+     - Blocks enc at a wide M1.
+     - M1c, and the Miller term it leaves in the sizing C_S.
+     - doc/sizing.md: C_S holds c_ov W times the Miller gain that M1c leaves
+       (0.86 in the model, 1.00 in an AC run at the chosen point), and the
+       AC run of M1 with M1c gives the input capacitance
+       (tests/test_sizing_crosscheck.py).
+   * - C4
+     - The reset's high-pass weights the parallel terms by 0.80 to 0.89 and the
+       series white by 1.22 to 1.37 in amplitude, so a sizing ENC without it
+       agrees with simulation only by cancelling errors.
+     - Degrades margin and the agreement.
+     - The terms are weighted by the CR-RC behind tau_f = Cf n UT/Ir at each
+       code.
+     - doc/sizing.md, section Second simulations: with the slope of the
+       reset's DC run, the parallel power weights are 0.74 and 0.80 and the
+       series white 1.62 and 1.48 at codes 0 and 3. The numeric weighting
+       matches the closed form of an ideal CR-RC (tests/test_sizing_model.py).
+   * - E1
+     - A spread of Ib of ±10% did not fit between the return and ENC rows in
+       the sketch.
+     - Blocks enc or baseline_return at the hot corners.
+     - The n-well on VDD, and Ib's spread held to what fits, or M2, M1c and
+       the sink cut.
+     - doc/sizing.md, section Reset and Ib: with the lowest Ib at 4.32 nA
+       from the checked return, a spread of ±11.1% fits at every corner, so
+       ±10% needs no cut of M2, M1c and the sink.

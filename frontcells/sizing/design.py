@@ -5,6 +5,8 @@ import numpy as np
 
 from . import ekv, spice
 
+TYPICAL = "tt_hot"  # the typical corner of the budget and the picks
+
 # M1 SWEEP
 FINGER_W = 10.0  # um, one finger of M1 and M1c
 M1_LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5)

@@ -18,6 +18,13 @@ def _parallel(function, tasks):
         return list(pool.map(lambda task: function(*task), tasks))
 
 
+def _typical(corners):
+    for item in corners:
+        if item.name == design.TYPICAL:
+            return item
+    raise ValueError(f"no corner named {design.TYPICAL} among {[item.name for item in corners]}")
+
+
 # SUB-DEVICES
 
 def sub_devices(kit, typical, current):
@@ -41,7 +48,7 @@ def sub_devices(kit, typical, current):
 
 def reset_choice(corners, kit, unit, ir_high, folder):
     """Coupling and inversion level of each reset candidate, and the one picked."""
-    typical = next(item for item in corners if item.name == "tt_hot")
+    typical = _typical(corners)
     cf_low = design.CF0_UNITS * unit
     cf_high = (design.CF0_UNITS + sum(design.BIT_UNITS)) * unit
     rows = []
@@ -92,7 +99,7 @@ def checked_current(corner, cf_high, ir, reset_w, reset_l, mb, folder, leakage):
 # INPUT SINK
 
 def mb_choice(corners, kit, ib_high, folder):
-    typical = next(item for item in corners if item.name == "tt_hot")
+    typical = _typical(corners)
     rows = []
     candidates = []
     for count in design.MB_COUNTS:
@@ -137,6 +144,8 @@ def optimum(front, corner, kit, environment, measured, lengths, fingers, current
                 key = (round(float(worst[index]), 9), widths[index] * length)
                 if best is None or key < best[0]:
                     best = (key, widths[index], length, current)
+    if best is None:
+        raise ValueError(f"no M1 current of {currents} is within the supply's {current_max * 1e6:.1f} uA")
     _, width, length, current = best
     chosen = front.with_input(width, length, current)
     code, result = csa.worst_code(chosen, corner, kit, environment, measured)
@@ -169,6 +178,8 @@ def chosen_input(front, corners, kit, environments, measured, current_max):
                     key = (round(float(worst[index]), 9), widths[index] * length, level_c)
                     if best is None or key < best[0]:
                         best = (key, widths[index], length, current, width_c, level_c)
+    if best is None:
+        raise ValueError(f"no M1 current of {design.M1_CURRENTS} is within the supply's {current_max * 1e6:.1f} uA")
     _, width, length, current, width_c, level_c = best
     return replace(front["base"], m1c_w=width_c).with_input(width, length, current), level_c
 
@@ -209,7 +220,10 @@ def give_up(front, ib_low, spread, corners, kit, environments, measured, limit):
     others = math.sqrt(sum(float(result[key]) ** 2 for key in ("m2", "m1c", "sink")))
     total = float(result["total"])
     needed = total ** 2 - limit ** 2
-    target = math.sqrt(max(others ** 2 - needed, 0.0)) if needed <= others ** 2 else None
+    if needed <= 0:
+        target = others  # fits already, nothing to give up
+    else:
+        target = math.sqrt(others ** 2 - needed) if needed <= others ** 2 else None
     return {"corner": name, "total": total, "others": others, "target": target}
 
 

@@ -159,7 +159,8 @@ Every corner, worst code, with the reset and Mb from the kit's model (as the agr
 
 - The budget {'closes' if met else 'does not close'} against {limit:.0f} e- at every corner, and {'closes' if goal else 'does not close'} against our goal of {design.GOAL:.0f} e-. Mb and the reset are the two largest terms after M1, and both are set by the current that the return row needs.
 - The reset's noise in the kit's model is {_f(typical_result['share_reset'], 2)} of 2qIr after the weighting at {typical}, and Mb's stack gives {_f(typical_result['share_mb'], 2)} of 2qIb. The kit's pfet_01v8 gives less than full shot noise in weak inversion, and the nfet stack's noise rises above 1 MHz, where its inner nodes couple. The budget and the agreement with the CSA's simulation use the kit's model, and the 2qI column shows what full shot noise would give.
-- The parallel terms are weighted with the reset's high-pass at each code, tau_f = Cf n UT / Ir, from {_f(typical_result['tau_f'] * 1e6)} us at code {typical_code} and {typical}. The slope n UT is the one that a DC run of the reset gives ({out['slope_typical'] * 1e3:.1f} mV at {typical}), not UT, because the kit's pfet_01v8 turns on more slowly than the EKV form with its n-well on VDD.
+{_goal_text(worst, worst_result)}
+- The parallel terms are weighted with the reset's high-pass at each code, tau_f = Cf n UT / Ir, which is {_f(typical_result['tau_f'] * 1e6)} us at code {typical_code} and {typical}. The slope n UT is the one that a DC run of the reset gives ({out['slope_typical'] * 1e3:.1f} mV at {typical}), not UT, because the kit's pfet_01v8 turns on more slowly than the EKV form with its n-well on VDD.
 """)
 
     parts.append(f"""
@@ -173,6 +174,8 @@ The reset is picked from W/L {design.RESET_RATIO} candidates by two runs of the 
                           _f(row["level_max"], 2), "yes" if row is out["reset_pick"] else ""]
                          for row in out["reset_rows"]]))
     parts.append(f"""
+
+{'' if out['reset']['fits'] else '**No candidate fits both bounds; the narrowest is drawn, and the reset stays open.**'}
 
 The least Ir of the return formula, t = (Cf nUT/Ir) ln[(exp(u0) - 1)/(exp(u0/100) - 1)] with u0 = Q/(Cf nUT), for qfull at the largest Cf ({out['cf_high'] * 1e15:.0f} fF) within {design.RETURN_LIMIT * 1e6:g} us. The slope nUT is measured by a DC run of the reset at each corner and n-well.
 
@@ -248,10 +251,10 @@ The sweep covers M1 widths of {design.M1_FINGERS[0] * design.FINGER_W:g} to {des
         result = row["result"]
         sweep_rows.append([f"{row['cd'] * 1e12:g}", row["corner"], f"{row['front'].m1_w:.0f}", f"{row['front'].m1_l}",
                            f"{row['front'].m1_id * 1e6:.0f}", _f(result["level1"], 2),
-                           f"{row['c_gate'] / row['c_source']:.3f}", row["code"], f"{float(result['total']):.0f}",
-                           f"{float(result['m1_white']):.0f}", f"{float(result['m1_flicker']):.0f}"])
-    parts.append(_table(["Cd (pF)", "corner", "W (um)", "L (um)", "I_D (uA)", "IC", "C_G/C_S", "code", "ENC",
-                         "M1 white", "M1 1/f"], sweep_rows))
+                           f"{row['c_gate'] / row['c_source']:.3f}", row["code"], f"{float(result['total']):.0f}"]
+                          + [f"{float(result[name]):.0f}" for name in TERMS])
+    parts.append(_table(["Cd (pF)", "corner", "W (um)", "L (um)", "I_D (uA)", "IC", "C_G/C_S", "code", "ENC"]
+                        + [TERM_NAMES[name] for name in TERMS], sweep_rows))
     chosen_split = out["chosen_split"]
     parts.append(f"""
 
@@ -381,6 +384,21 @@ def sweep_text(out):
                  f"result of the check below (well under 1/3 in moderate inversion) and the 1/f result, C_G = C_S. "
                  f"It {'falls' if falling else 'does not fall everywhere'} as Cd rises at every corner.")
     return "\n".join(lines)
+
+
+def _goal_text(corner, result):
+    """What the goal would ask of the terms at the worst corner."""
+    total = float(result["total"])
+    if total <= design.GOAL:
+        return f"- The goal of {design.GOAL:.0f} e- is met at the worst corner."
+    cut = math.sqrt(total ** 2 - design.GOAL ** 2)
+    device = math.sqrt(float(result["m1_white"]) ** 2 + float(result["m1_flicker"]) ** 2)
+    parallel = math.sqrt(sum(float(result[name]) ** 2 for name in ("mb", "reset", "leakage")))
+    others = math.sqrt(sum(float(result[name]) ** 2 for name in ("m2", "m1c", "sink")))
+    return (f"- To reach {design.GOAL:.0f} e- at {corner}, the terms must lose {cut:.0f} e- in quadrature. M1 gives "
+            f"{device:.0f} e-, the parallel terms {parallel:.0f} e- and M2, M1c and the sink {others:.0f} e-. The "
+            f"parallel terms are set by the Ib that the return needs at the largest Cf (the table of the largest "
+            f"Cf below), and M1's terms are at the optimum of the sweep. The goal stays unmet with this figure.")
 
 
 def _margin(result, bound):
