@@ -127,16 +127,20 @@ def _rising(values):
     return all(later > earlier for earlier, later in zip(values, values[1:]))
 
 
+def _check_value(where, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamsError(f"{where}: '{key}' holds {value!r}")
+    if key in POSITIVE and value <= 0:
+        raise ParamsError(f"{where}: '{key}' holds {value!r}, which must be positive")
+
+
 def _check_table(where, table, lengths, levels):
     for key in PER_LENGTH:
         values = table.get(key)
         if not isinstance(values, list) or len(values) != len(lengths):
             raise ParamsError(f"{where}: '{key}' must hold one value per length")
         for value in values:
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ParamsError(f"{where}: '{key}' holds {value!r}")
-            if key in POSITIVE and value <= 0:
-                raise ParamsError(f"{where}: '{key}' holds {value!r}, which must be positive")
+            _check_value(where, key, value)
     for key in PER_LEVEL:
         rows = table.get(key)
         if not isinstance(rows, list) or len(rows) != len(lengths):
@@ -148,10 +152,7 @@ def _check_table(where, table, lengths, levels):
             if not known:
                 raise ParamsError(f"{where}: '{key}' has a row with no value")
             for value in known:
-                if not isinstance(value, (int, float)) or not math.isfinite(value):
-                    raise ParamsError(f"{where}: '{key}' holds {value!r}")
-                if key in POSITIVE and value <= 0:
-                    raise ParamsError(f"{where}: '{key}' holds {value!r}, which must be positive")
+                _check_value(where, key, value)
     for key in ("cox", "cov", "temp"):
         value = table.get(key)
         if not isinstance(value, (int, float)) or not math.isfinite(value) or (value <= 0 and key != "temp"):
