@@ -548,3 +548,24 @@ def test_reset_noise_reaches_the_run_at_the_limits(no_runs, corner, tmp_path, ch
         stack.reset_noise(corner, arguments["width"], arguments["length"], arguments["well"], arguments["current"],
                           tmp_path / "reset")
     assert len(no_runs) == 1
+
+
+DEVICE = {"device": "pfet_01v8", "width": 209.0, "length": 2.0, "current": 245e-6, "drain": 0.3}
+
+
+@pytest.mark.parametrize("change", [{"device": "nokit_fet"}, {"current": 0.0}, {"current": float("nan")},
+                                    {"width": 0.41}, {"length": 20.5}, {"length": 0.14}])
+def test_device_noise_refuses_before_a_run(no_runs, corner, tmp_path, change):
+    arguments = {**DEVICE, **change}
+    with pytest.raises(ValueError):
+        stack.device_noise(corner, arguments["device"], arguments["width"], arguments["length"],
+                           arguments["current"], arguments["drain"], tmp_path / "device")
+    assert no_runs == []
+
+
+@pytest.mark.parametrize("device, sign", [("nfet_01v8", ""), ("pfet_01v8", "-")])
+def test_device_deck_turns_the_pfet_round(device, sign):
+    text = stack.deck(spice.corner("tt_hot"), 10.0, 2.0, 1, 1e-6, device=device, drain_v=0.3)
+    assert f"VD d 0 {sign}0.3" in text
+    assert f"[gm])" in text and f"sky130_fd_pr__{device}" in text
+    assert f"dc VG {sign}0.2 {sign}1.4" in text

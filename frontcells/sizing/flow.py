@@ -344,6 +344,7 @@ def run(work=WORK):
     # second simulations
     out["crosscheck"] = second_simulations(front, typical, kit, environments[typical.name], measured[typical.name],
                                            work / "crosscheck")
+    out["sub_checks"] = sub_device_checks(front, typical, kit, environments[typical.name], work / "sub_devices")
     return out
 
 
@@ -408,8 +409,46 @@ def second_simulations(front, corner, kit, environment, measured, folder):
         floor = float(density[frequency >= design.WHITE_FROM].min())
         simulated_enc = math.sqrt(shaper.weigh(frequency, np.full(len(frequency), floor), "series")
                                   * (c_total + simulated["c_in"]) ** 2) / CHARGE
+        k, alpha = nfet.flicker(item.m1_l, model["level"])
+        model_flicker = math.sqrt(float(k) / (nfet.cox * item.m1_w * item.m1_l * 1e-12)
+                                  * shaper.weights(float(alpha))[2] * (c_total + model["c_in"]) ** 2) / CHARGE
+        excess = np.maximum(density - floor, density * 1e-9)
+        simulated_flicker = math.sqrt(shaper.weigh(frequency, excess, "series")
+                                      * (c_total + simulated["c_in"]) ** 2) / CHARGE
         rows.append({"label": label, "front": item, "model": model, "simulated": simulated,
-                     "model_white_enc": model_enc, "simulated_white_enc": simulated_enc, "c_total": c_total})
+                     "model_white_enc": model_enc, "simulated_white_enc": simulated_enc,
+                     "model_flicker_enc": model_flicker, "simulated_flicker_enc": simulated_flicker,
+                     "c_total": c_total})
+    return rows
+
+
+def sub_device_checks(front, corner, kit, environment, folder):
+    """gm and ENC term of M2 and the sink, model against a .noise run of each device alone."""
+    ut, kt = corner.ut, corner.kt
+    shaper = enc.Shaper(environment.tpeak)
+    point = csa.operating(front, corner, kit)
+    c_total = environment.cd + front.c_wiring + front.cinj_units * front.cf_unit + front.cf(0) \
+        + float(point["c_gate"] + point["c_miller"])
+    cases = [("M2", "pfet_01v8", front.m2_w, front.m2_l, front.m1_id + front.i_out, design.fold_vdsat()
+              + design.HEADROOM_MARGIN, point["level2"], point["n2"]),
+             ("output sink", "nfet_01v8", front.sink_w, front.sink_l, front.i_out, design.SINK_VDSAT
+              + design.HEADROOM_MARGIN, point["level_s"], point["ns"])]
+    runs = _parallel(lambda label, device, width, length, current, drain, level, n: stack.device_noise(
+        corner, device, width, length, current, drain, folder / label.replace(" ", "_")), cases)
+    rows = []
+    gm1 = float(point["gm_eff"])
+    for (label, device, width, length, current, drain, level, n), (gm, frequency, density) in zip(cases, runs):
+        figures = kit.device(device, corner.name)
+        gm_model = float(ekv.transconductance(current, level, n, ut))
+        white = float(ekv.drain_white(current, level, n, ut, kt, figures.noise_excess(length, level)))
+        k, alpha = figures.flicker(length, level)
+        flicker = gm_model ** 2 * float(k) / (figures.cox * width * length * 1e-12)
+        model = math.sqrt((white * shaper.weights()[1] + flicker * shaper.weights(float(alpha))[2])
+                          * c_total ** 2) / gm1 / CHARGE
+        simulated = math.sqrt(shaper.weigh(frequency, density, "series") * c_total ** 2) / gm1 / CHARGE
+        rows.append({"label": label, "device": device, "w": width, "l": length, "current": current,
+                     "gm_model": gm_model, "gm": gm, "white_model": white, "white": float(density[-1]),
+                     "enc_model": model, "enc": simulated})
     return rows
 
 

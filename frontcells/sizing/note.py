@@ -327,15 +327,22 @@ In weak inversion the nfet_01v8 model gives {min(shares['nfet_01v8']):.2f} to {m
                            f"{simulated['c_in'] * 1e12:.2f}", f"{simulated['cgg_op'] * 1e12:.2f}",
                            f"{model['c_in'] / simulated['c_in'] - 1:+.1%}",
                            f"{model['miller']:.2f}", f"{simulated['miller']:.2f}",
-                           f"{row['model_white_enc']:.0f}", f"{row['simulated_white_enc']:.0f}"])
+                           f"{row['model_white_enc']:.0f}", f"{row['simulated_white_enc']:.0f}",
+                           f"{row['model_flicker_enc']:.0f}", f"{row['simulated_flicker_enc']:.0f}"])
     parts.append(_table(["point", "M1", "gm model (mS)", "gm ngspice", "gm error", "C_in model (pF)",
                          "C_in, slide gamma_c", "C_in ngspice", "Cgg of .op", "C_in error", "Miller model",
-                         "Miller ngspice", "white ENC model", "white ENC ngspice"], cross_rows))
+                         "Miller ngspice", "white ENC model", "white ENC ngspice", "1/f ENC model",
+                         "1/f ENC ngspice"], cross_rows))
     weights = out["weights"]
     parts.append(f"""
 
 - ngspice: one run of M1 as {design.FINGER_W:g} um fingers with its drain held by M1c at 0.5 V and M1c's drain on a 1.2 V source, at {typical}; gm from the AC drain current at 1 kHz (the model's figure is gm1 n gm_c/(n gm_c + 1/r_o1), because M1's drain moves by the Miller gain and its output conductance takes part of gm1 back), C_in from the AC gate current at 1 MHz (every overlap and the Miller part that M1c leaves), the white level from the input-referred .noise above {design.WHITE_FROM / 1e6:g} MHz. The operating point's Cgg leaves the overlaps out.
 - The white ENC of each point is weighted the same way on both sides (ideal CR-RC, C_T = Cd + Cf code 0 + Cinj + wiring + C_in). The model's C_G is low against ngspice, as the design review found at IC near 0.07, so the sizing ENC is optimistic on the series terms by about the C_in error plus the gm error. The agreement rows with the CSA's simulated ENC will list it.
+- The 1/f ENC of each point takes the model's K and alpha at M1's L and IC, and on the ngspice side the input-referred spectrum less its white level, both weighted by the ideal CR-RC.
+- M2 and the output sink, each alone at its current and at V_DS of its V_DSsat plus {design.HEADROOM_MARGIN * 1e3:.0f} mV, against the model (gm from EKV, the white level at 100 MHz, and the ENC term from the whole spectrum, referred to IN by M1's gm, ideal CR-RC, code 0):
+
+{_sub_table(out)}
+
 - The numeric weighting against the closed form of an ideal CR-RC: parallel {weights['parallel'][0]:.6g} s against {weights['parallel'][1]:.6g} s (e^2 tau/8), series {weights['series'][0]:.6g} against {weights['series'][1]:.6g} per s (e^2/(8 tau)), 1/f at alpha 1 {weights['flicker1'][0]:.6g} against {weights['flicker1'][1]:.6g} (e^2/2), at alpha {weights['alpha']:.2f} {weights['flicker'][0]:.6g} against {weights['flicker'][1]:.6g}.
 - The reset's high-pass at code 0 and {typical} (tau_f {weights['tau_f0'] * 1e6:.2f} us) weights the parallel terms by {weights['ratio0'][0]:.2f}, the series white by {weights['ratio0'][1]:.2f} and the 1/f by {weights['ratio0'][2]:.2f} in power; at code 3 (tau_f {weights['tau_f3'] * 1e6:.2f} us) by {weights['ratio3'][0]:.2f}, {weights['ratio3'][1]:.2f} and {weights['ratio3'][2]:.2f}.
 
@@ -384,6 +391,15 @@ def sweep_text(out):
                  f"result of the check below (well under 1/3 in moderate inversion) and the 1/f result, C_G = C_S. "
                  f"It {'falls' if falling else 'does not fall everywhere'} as Cd rises at every corner.")
     return "\n".join(lines)
+
+
+def _sub_table(out):
+    return _table(["device", "size", "gm model (mS)", "gm ngspice", "white model (A2/Hz)", "white ngspice",
+                   "ENC term model", "ENC term ngspice"],
+                  [[row["label"], f"W {row['w']:.1f} um, L {row['l']} um, {row['current'] * 1e6:.0f} uA",
+                    f"{row['gm_model'] * 1e3:.3f}", f"{row['gm'] * 1e3:.3f}", f"{row['white_model']:.3g}",
+                    f"{row['white']:.3g}", f"{row['enc_model']:.0f}", f"{row['enc']:.0f}"]
+                   for row in out["sub_checks"]])
 
 
 def _goal_text(corner, result):

@@ -19,19 +19,40 @@ class StackError(spice.SpiceError):
     pass
 
 
-def deck(corner, width, length, count, current, kit=spice.KIT):
+def deck(corner, width, length, count, current, kit=spice.KIT, device="nfet_01v8", drain_v=DRAIN_V):
+    sign = 1.0 if device.startswith("nfet") else -1.0
     nodes = ["d"] + [f"n{index}" for index in range(1, count)] + ["0"]
-    lines = [f"* noise of the input sink stack at {corner.name}", spice.header(corner, kit),
-             "VG g 0 0 AC 1", f"VD d 0 {DRAIN_V}"]
-    lines += [f"XM{index} {nodes[index]} g {nodes[index + 1]} 0 sky130_fd_pr__nfet_01v8 W={width:g} L={length:g} nf=1"
+    lines = [f"* noise of a {device} stack at {corner.name}", spice.header(corner, kit),
+             "VG g 0 0 AC 1", f"VD d 0 {sign * drain_v:g}"]
+    lines += [f"XM{index} {nodes[index]} g {nodes[index + 1]} 0 sky130_fd_pr__{device} W={width:g} L={length:g} nf=1"
               for index in range(count)]
     lines += ["HS out 0 VD 1", ".control", "set num_threads=1",
-              f"dc VG {GATE_SWEEP[0]} {GATE_SWEEP[1]} {GATE_SWEEP[2]}", "let id = abs(i(VD))",
+              f"dc VG {sign * GATE_SWEEP[0]:g} {sign * GATE_SWEEP[1]:g} {sign * GATE_SWEEP[2]:g}",
+              "let id = abs(i(VD))",
               f"meas dc gate find v(g) when id={current:.6g}", "set gatev = $&gate", "alter VG dc = $gatev", "op",
-              "let id = abs(i(VD))", "echo current = $&id", "echo gate = $gatev",
-              f"noise v(out) VG dec {POINTS_PER_DECADE} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}", "setplot previous",
+              "let id = abs(i(VD))", "echo current = $&id", "echo gate = $gatev"]
+    if count == 1:
+        lines += [f"let gm = abs(@m.xm0.msky130_fd_pr__{device}[gm])", "echo gm = $&gm"]
+    lines += [f"noise v(out) VG dec {POINTS_PER_DECADE} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}", "setplot previous",
               f"wrdata {SPECTRUM} onoise_spectrum", "echo written = 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def device_noise(corner, device, width, length, current, drain_v, folder, kit=spice.KIT):
+    """gm from the operating point and the drain noise spectrum of one device at its current."""
+    if device not in ("nfet_01v8", "pfet_01v8"):
+        raise ValueError(f"device is nfet_01v8 or pfet_01v8, not {device!r}")
+    if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
+        raise ValueError(f"current must be positive, got {current!r}")
+    if not (math.isfinite(width) and width >= 0.42 and math.isfinite(length) and 0.15 <= length <= INSTANCE_L_MAX):
+        raise ValueError(f"W {width} L {length} um is outside the kit's bins")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / SPECTRUM).unlink(missing_ok=True)
+    values = spice.run(deck(corner, width, length, 1, current, kit, device, drain_v), folder, "device")
+    _, frequency, density = _spectrum(values, current, folder)
+    if "gm" not in values or not (math.isfinite(values["gm"][-1]) and values["gm"][-1] > 0):
+        raise StackError(f"{folder}: no gm printed")
+    return values["gm"][-1], frequency, density
 
 
 def stack_noise(corner, width, length, count, current, folder, kit=spice.KIT):
