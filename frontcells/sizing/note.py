@@ -343,6 +343,7 @@ In weak inversion the nfet_01v8 model gives {min(shares['nfet_01v8']):.2f} to {m
 
 {_sub_table(out)}
 
+{_sub_text(out)}
 - The numeric weighting against the closed form of an ideal CR-RC: parallel {weights['parallel'][0]:.6g} s against {weights['parallel'][1]:.6g} s (e^2 tau/8), series {weights['series'][0]:.6g} against {weights['series'][1]:.6g} per s (e^2/(8 tau)), 1/f at alpha 1 {weights['flicker1'][0]:.6g} against {weights['flicker1'][1]:.6g} (e^2/2), at alpha {weights['alpha']:.2f} {weights['flicker'][0]:.6g} against {weights['flicker'][1]:.6g}.
 - The reset's high-pass at code 0 and {typical} (tau_f {weights['tau_f0'] * 1e6:.2f} us) weights the parallel terms by {weights['ratio0'][0]:.2f}, the series white by {weights['ratio0'][1]:.2f} and the 1/f by {weights['ratio0'][2]:.2f} in power; at code 3 (tau_f {weights['tau_f3'] * 1e6:.2f} us) by {weights['ratio3'][0]:.2f}, {weights['ratio3'][1]:.2f} and {weights['ratio3'][2]:.2f}.
 
@@ -400,6 +401,14 @@ def _sub_table(out):
                     f"{row['gm_model'] * 1e3:.3f}", f"{row['gm'] * 1e3:.3f}", f"{row['white_model']:.3g}",
                     f"{row['white']:.3g}", f"{row['enc_model']:.0f}", f"{row['enc']:.0f}"]
                    for row in out["sub_checks"]])
+
+
+def _sub_text(out):
+    parts = []
+    for row in out["sub_checks"]:
+        parts.append(f"{row['label']} {row['enc_model'] / row['enc'] - 1:+.0%} (gm {row['gm_model'] / row['gm'] - 1:+.0%})")
+    return ("- The model's ENC term against the run: " + ", ".join(parts) + ". A positive figure means the budget "
+            "counts that device pessimistically.")
 
 
 def _goal_text(corner, result):

@@ -245,13 +245,21 @@ In weak inversion the nfet_01v8 model gives 1.63 to 2.26 times full shot noise a
 
 ## Second simulations
 
-| point | M1 | gm model (mS) | gm ngspice | gm error | C_in model (pF) | C_in, slide gamma_c | C_in ngspice | Cgg of .op | C_in error | Miller model | Miller ngspice | white ENC model | white ENC ngspice |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| plan | W 1000 um, L 0.5 um, 220 uA | 4.29 | 4.18 | +2.6% | 2.22 | 2.16 | 2.77 | 2.07 | -19.8% | 0.73 | 0.87 | 115 | 124 |
-| chosen | W 2050 um, L 0.15 um, 220 uA | 4.92 | 4.71 | +4.3% | 2.15 | 2.13 | 2.50 | 0.98 | -13.8% | 0.86 | 1.00 | 106 | 113 |
+| point | M1 | gm model (mS) | gm ngspice | gm error | C_in model (pF) | C_in, slide gamma_c | C_in ngspice | Cgg of .op | C_in error | Miller model | Miller ngspice | white ENC model | white ENC ngspice | 1/f ENC model | 1/f ENC ngspice |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| plan | W 1000 um, L 0.5 um, 220 uA | 4.29 | 4.18 | +2.6% | 2.22 | 2.16 | 2.77 | 2.07 | -19.8% | 0.73 | 0.87 | 115 | 124 | 180 | 194 |
+| chosen | W 2050 um, L 0.15 um, 220 uA | 4.92 | 4.71 | +4.3% | 2.15 | 2.13 | 2.50 | 0.98 | -13.8% | 0.86 | 1.00 | 106 | 113 | 138 | 146 |
 
 - ngspice: one run of M1 as 10 um fingers with its drain held by M1c at 0.5 V and M1c's drain on a 1.2 V source, at tt_hot; gm from the AC drain current at 1 kHz (the model's figure is gm1 n gm_c/(n gm_c + 1/r_o1), because M1's drain moves by the Miller gain and its output conductance takes part of gm1 back), C_in from the AC gate current at 1 MHz (every overlap and the Miller part that M1c leaves), the white level from the input-referred .noise above 10 MHz. The operating point's Cgg leaves the overlaps out.
 - The white ENC of each point is weighted the same way on both sides (ideal CR-RC, C_T = Cd + Cf code 0 + Cinj + wiring + C_in). The model's C_G is low against ngspice, as the design review found at IC near 0.07, so the sizing ENC is optimistic on the series terms by about the C_in error plus the gm error. The agreement rows with the CSA's simulated ENC will list it.
+- The 1/f ENC of each point takes the model's K and alpha at M1's L and IC, and on the ngspice side the input-referred spectrum less its white level, both weighted by the ideal CR-RC.
+- M2 and the output sink, each alone at its current and at V_DS of its V_DSsat plus 50 mV, against the model (gm from EKV, the white level at 100 MHz, and the ENC term from the whole spectrum, referred to IN by M1's gm, ideal CR-RC, code 0):
+
+| device | size | gm model (mS) | gm ngspice | white model (A2/Hz) | white ngspice | ENC term model | ENC term ngspice |
+|---|---|---|---|---|---|---|---|
+| M2 | W 208.8 um, L 2.0 um, 245 uA | 1.579 | 1.556 | 3.04e-23 | 2.98e-23 | 54 | 53 |
+| output sink | W 5.3 um, L 2.0 um, 25 uA | 0.174 | 0.140 | 8.01e-24 | 6.23e-24 | 55 | 42 |
+
 - The numeric weighting against the closed form of an ideal CR-RC: parallel 9.23632e-07 s against 9.23632e-07 s (e^2 tau/8), series 923632 against 923632 per s (e^2/(8 tau)), 1/f at alpha 1 3.69453 against 3.69453 (e^2/2), at alpha 0.84 25.3305 against 25.3305.
 - The reset's high-pass at code 0 and tt_hot (tau_f 1.70 us) weights the parallel terms by 0.74, the series white by 1.62 and the 1/f by 1.32 in power; at code 3 (tau_f 2.34 us) by 0.80, 1.48 and 1.28.
 
