@@ -260,6 +260,7 @@ In weak inversion the nfet_01v8 model gives 1.63 to 2.26 times full shot noise a
 | M2 | W 208.8 um, L 2.0 um, 245 uA | 1.579 | 1.556 | 3.04e-23 | 2.98e-23 | 54 | 53 |
 | output sink | W 5.3 um, L 2.0 um, 25 uA | 0.174 | 0.140 | 8.01e-24 | 6.23e-24 | 55 | 42 |
 
+- The model's ENC term against the run: M2 +3% (gm +2%), output sink +31% (gm +24%). A positive figure means the budget counts that device pessimistically.
 - The numeric weighting against the closed form of an ideal CR-RC: parallel 9.23632e-07 s against 9.23632e-07 s (e^2 tau/8), series 923632 against 923632 per s (e^2/(8 tau)), 1/f at alpha 1 3.69453 against 3.69453 (e^2/2), at alpha 0.84 25.3305 against 25.3305.
 - The reset's high-pass at code 0 and tt_hot (tau_f 1.70 us) weights the parallel terms by 0.74, the series white by 1.62 and the 1/f by 1.32 in power; at code 3 (tau_f 2.34 us) by 0.80, 1.48 and 1.28.
 
