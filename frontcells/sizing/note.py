@@ -160,6 +160,7 @@ Every corner, worst code, with the reset and Mb from the kit's model (as the agr
 - The budget {'closes' if met else 'does not close'} against {limit:.0f} e- at every corner, and {'closes' if goal else 'does not close'} against our goal of {design.GOAL:.0f} e-. Mb and the reset are the two largest terms after M1, and both are set by the current that the return row needs.
 - The reset's noise in the kit's model is {_f(typical_result['share_reset'], 2)} of 2qIr after the weighting at {typical}, and Mb's stack gives {_f(typical_result['share_mb'], 2)} of 2qIb. The kit's pfet_01v8 gives less than full shot noise in weak inversion, and the nfet stack's noise rises above 1 MHz, where its inner nodes couple. The budget and the agreement with the CSA's simulation use the kit's model, and the 2qI column shows what full shot noise would give.
 {_goal_text(worst, worst_result)}
+{_scaled_text(out, worst, worst_result)}
 - The parallel terms are weighted with the reset's high-pass at each code, tau_f = Cf n UT / Ir, which is {_f(typical_result['tau_f'] * 1e6)} us at code {typical_code} and {typical}. The slope n UT is the one that a DC run of the reset gives ({out['slope_typical'] * 1e3:.1f} mV at {typical}), not UT, because the kit's pfet_01v8 turns on more slowly than the EKV form with its n-well on VDD.
 """)
 
@@ -409,6 +410,19 @@ def _sub_text(out):
         parts.append(f"{row['label']} {row['enc_model'] / row['enc'] - 1:+.0%} (gm {row['gm_model'] / row['gm'] - 1:+.0%})")
     return ("- The model's ENC term against the run: " + ", ".join(parts) + ". A positive figure means the budget "
             "counts that device pessimistically.")
+
+
+def _scaled_text(out, corner, result):
+    """The worst corner with M1's terms and M2's and the sink's scaled to their runs at the chosen point."""
+    chosen = next(row for row in out["crosscheck"] if row["label"] == "chosen")
+    scale = {"m1_white": chosen["simulated_white_enc"] / chosen["model_white_enc"],
+             "m1_flicker": chosen["simulated_flicker_enc"] / chosen["model_flicker_enc"]}
+    for row, name in zip(out["sub_checks"], ("m2", "sink")):
+        scale[name] = row["enc"] / row["enc_model"]
+    total = math.sqrt(sum((float(result[name]) * scale.get(name, 1.0)) ** 2 for name in TERMS))
+    return (f"- Scaled by the second simulations of the typical corner (M1 white x{scale['m1_white']:.2f}, M1 1/f "
+            f"x{scale['m1_flicker']:.2f}, M2 x{scale['m2']:.2f}, sink x{scale['sink']:.2f}), the worst corner would "
+            f"read {total:.0f} e-. This is an estimate for the agreement rows, not a figure of the sizing code.")
 
 
 def _goal_text(corner, result):
