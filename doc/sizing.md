@@ -54,6 +54,7 @@ Every corner, worst code, with the reset and Mb from the kit's model (as the agr
 - The budget closes against 350 e- at every corner, and does not close against our goal of 300 e-. Mb and the reset are the two largest terms after M1, and both are set by the current that the return row needs.
 - The reset's noise in the kit's model is 0.48 of 2qIr after the weighting at tt_hot, and Mb's stack gives 0.82 of 2qIb. The kit's pfet_01v8 gives less than full shot noise in weak inversion, and the nfet stack's noise rises above 1 MHz, where its inner nodes couple. The budget and the agreement with the CSA's simulation use the kit's model, and the 2qI column shows what full shot noise would give.
 - To reach 300 e- at ss_hot, the terms must lose 162 e- in quadrature. M1 gives 217 e-, the parallel terms 244 e- and M2, M1c and the sink 99 e-. The parallel terms are set by the Ib that the return needs at the largest Cf (the table of the largest Cf below), and M1's terms are at the optimum of the sweep. The goal stays unmet with this figure.
+- Scaled by the second simulations of the typical corner (M1 white x1.07, M1 1/f x1.06, M2 x0.97, sink x0.76), the worst corner would read 346 e-. This is an estimate for the agreement rows, not a figure of the sizing code.
 - The parallel terms are weighted with the reset's high-pass at each code, tau_f = Cf n UT / Ir, which is 2.34 us at code 3 and tt_hot. The slope n UT is the one that a DC run of the reset gives (50.9 mV at tt_hot), not UT, because the kit's pfet_01v8 turns on more slowly than the EKV form with its n-well on VDD.
 
 ## Reset and Ib
