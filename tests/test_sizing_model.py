@@ -456,18 +456,23 @@ def mim_capacitance(kit, side):
     return kit.mim_area * (side * 1e-6) ** 2 + kit.mim_perimeter * 4.0 * side * 1e-6
 
 
-def test_mim_unit_is_on_the_grid_and_near_the_target(kit):
+def test_mim_unit_is_the_smallest_on_the_grid_that_reaches_the_target(kit):
     side, value = design.mim_unit(kit)
     assert side / design.MIM_GRID == pytest.approx(round(side / design.MIM_GRID), abs=1e-9)
     assert value == pytest.approx(mim_capacitance(kit, side), rel=1e-12)
-    step = mim_capacitance(kit, side + design.MIM_GRID) - mim_capacitance(kit, side)
-    assert abs(value - design.CF_UNIT_TARGET) <= 0.5 * step
+    assert value >= design.CF_UNIT_TARGET
+    assert mim_capacitance(kit, round(side - design.MIM_GRID, 2)) < design.CF_UNIT_TARGET
 
 
-@pytest.mark.parametrize("target_side, expected", [(3.0049, 3.00), (3.0051, 3.01)])
-def test_mim_unit_takes_the_nearer_side(target_side, expected):
+@pytest.mark.parametrize("target_side, expected", [(3.0, 3.00), (3.0001, 3.01), (3.0099, 3.01)])
+def test_mim_unit_rounds_up(target_side, expected):
     kit = SimpleNamespace(mim_area=design.CF_UNIT_TARGET / (target_side * 1e-6) ** 2, mim_perimeter=0.0)
     assert design.mim_unit(kit)[0] == expected
+
+
+def test_mim_unit_that_no_side_reaches_is_refused():
+    with pytest.raises(ValueError):
+        design.mim_unit(SimpleNamespace(mim_area=1e-9, mim_perimeter=0.0))
 
 
 def test_m1_current_budget():

@@ -77,14 +77,16 @@ def m1_current_max(limits=LIMITS):
 
 
 def mim_unit(kit):
-    """Side (um) and capacitance (F) of the square MiM unit nearest CF_UNIT_TARGET on the grid."""
-    best = None
+    """Side (um) and capacitance (F) of the smallest square MiM unit on the grid of at least CF_UNIT_TARGET.
+
+    At least, so that Cinj of CINJ_UNITS units takes qfull with a test-pulse step of 1.25 V or less.
+    """
     for step in range(100, 2000):
-        side = step * MIM_GRID
+        side = round(step * MIM_GRID, 2)
         value = kit.mim_area * (side * 1e-6) ** 2 + kit.mim_perimeter * 4.0 * side * 1e-6
-        if best is None or abs(value - CF_UNIT_TARGET) < abs(best[1] - CF_UNIT_TARGET):
-            best = (round(side, 2), value)
-    return best
+        if value >= CF_UNIT_TARGET:
+            return side, value
+    raise ValueError(f"no MiM unit up to {2000 * MIM_GRID} um reaches {CF_UNIT_TARGET * 1e15:g} fF")
 
 
 def width_for(current, level, length, ispec_sq, finger=None):
