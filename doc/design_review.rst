@@ -41,10 +41,10 @@ Design review of the plan
        Ib taken from IREF through a fixed ratio that spreads by at most 10%.
        The reset is widened so that it stays in weak inversion (see R11), and
        code 3 is part of the recovery bench.
-     - The sizing code sets Ib from the return at code 3 (219 fF) at every
+     - The sizing code sets Ib from the return at code 3 (221 fF) at every
        hot corner: the formula with the reset's slope from a DC run, checked
        by a transient run of the reset, Mb, Cf and the detector, which gave
-       19.6 us against the formula's 19.95 us (doc/sizing.md, section Reset
+       19.6 us against the formula's 19.96 us (doc/sizing.md, section Reset
        and Ib; tests/test_sizing_reset.py). The recovery bench of the front
        end at every code (todo:frontend:schematic, then
        frontend:spec:baseline_return) is still to come.
@@ -59,7 +59,7 @@ Design review of the plan
        is frozen. If it cannot, enc is carried as unmet with its analysis and
        best figure.
      - The sizing budget at every corner, worst code, with Ib at the top of
-       its spread: 331 e- at tt_hot and 341 e- at ss_hot, the worst corner,
+       its spread: 332 e- at tt_hot and 341 e- at ss_hot, the worst corner,
        against 350 e- (doc/sizing.md, section Budget). Mb at IC 10 or more was
        not taken, because the kit's model gives Mb's stack nearly the same
        noise at any length (P10). The ENC bench (frontend:spec:enc) and its
@@ -408,7 +408,7 @@ runs; the front end, which covers the rest, is not built yet.
        each alone, weights it itself, and prints the budget with 2qI beside
        it.
      - doc/sizing.md, section Budget: the reset gives 0.48 of 2qIr after the
-       weighting at tt_hot, Mb 0.82 of 2qIb, and the two columns differ by 44
+       weighting at tt_hot, Mb 0.82 of 2qIb, and the two columns differ by 42
        to 61 e- at each corner. The kit parameter file holds the share of 2qI
        of both devices at every length and level.
    * - P9
@@ -417,7 +417,7 @@ runs; the front end, which covers the rest, is not built yet.
      - Blocks enc.
      - Every lever at once, with Ib from a checked return.
      - doc/sizing.md, section Budget: M1 at L 0.15 um, the n-well on VDD, the
-       largest Cf of 219 fF and Ib from the checked return close the budget
+       largest Cf of 221 fF and Ib from the checked return close the budget
        at 341 e- at the worst corner. The table of the largest Cf shows the
        ENC at each bank. The ENC bench of the CSA is still to come
        (frontend:spec:enc).
@@ -426,7 +426,7 @@ runs; the front end, which covers the rest, is not built yet.
      - Takes away the fix of R2.
      - The budget counts Mb as a .noise run of its stack gives it.
      - doc/sizing.md, section Reset and Ib: the stack's weighted noise falls
-       only from 208 to 196 e- between 6 and 30 instances, so the fewest
+       only from 213 to 200 e- between 6 and 30 instances, so the fewest
        within 1% of the quietest are drawn.
    * - P11
      - An nfet_01v8 of W 0.42 um and L 20 um stops ngspice at both ss corners.
@@ -499,7 +499,7 @@ covered by the length bound of P8, and C5, E2 and E3 come with the front end
        inversion well below it.
      - doc/sizing.md, section Capacitive matching: 0.308 of C_S at IC 44 and
        0.092, 0.061 and 0.044 at IC 0.27, 0.15 and 0.10 at tt_hot. The Cd
-       10 pF case falls to IC 0.090 at ss_hot and 0.0998 at sf_hot, just
+       10 pF case falls to IC 0.090 at ss_hot and 0.0999 at sf_hot, just
        below moderate inversion, and fails there (a listed miss). In
        tests/test_sizing_model.py the strong-inversion gm used everywhere
        fails the moderate cases.
@@ -529,6 +529,6 @@ covered by the length bound of P8, and C5, E2 and E3 come with the front end
      - Blocks enc or baseline_return at the hot corners.
      - The n-well on VDD, and Ib's spread held to what fits, or M2, M1c and
        the sink cut.
-     - doc/sizing.md, section Reset and Ib: with the lowest Ib at 4.32 nA
-       from the checked return, a spread of ±11.1% fits at every corner, so
+     - doc/sizing.md, section Reset and Ib: with the lowest Ib at 4.34 nA
+       from the checked return, a spread of ±10.9% fits at every corner, so
        ±10% needs no cut of M2, M1c and the sink.

@@ -12,14 +12,14 @@ The CSA schematic reads these sizes from `frontcells/sizing/csa_point.toml`.
 | M1c nfet_01v8 | 17 fingers of W 10 um, L 0.15 um | 220 uA | IC 0.3, Miller gain 0.86 on M1's overlap |
 | M2 pfet_01v8 | W 209 um, L 2.0 um | 245 uA | V_DSsat 0.25 V at tt_hot, IC 6.3 |
 | output sink nfet_01v8 | W 5.3 um, L 2.0 um | 25 uA | V_DSsat 0.25 V at tt_hot |
-| Mb nfet_01v8 | 20 in series of W 0.5 um, L 10.0 um | Ib 4.60 nA nominal, 4.32 to 4.88 nA | IC 1.4 at the top of the spread |
+| Mb nfet_01v8 | 20 in series of W 0.5 um, L 10.0 um | Ib 4.62 nA nominal, 4.34 to 4.89 nA | IC 1.4 at the top of the spread |
 | Mf reset pfet_01v8 | W 1.0 um, L 2.5 um | Ir = Ib - Is | gate on VSS, n-well on VDD, IC 0.03 |
-| Cf | 8 units, bits of 1 and 2 units | 160 to 219 fF | cap_mim_m3_1 unit of 3.01 um, 19.94 fF |
+| Cf | 8 units, bits of 1 and 2 units | 161 to 221 fF | cap_mim_m3_1 unit of 3.02 um, 20.07 fF |
 | Cinj | 2 units | 40 fF |  |
 
 ## Budget
 
-ENC at Cd 5 pF, 1 us CR-RC peaking preceded by the reset's high-pass, at the worst trim code, with Ib at the top of its spread (4.88 nA). The worst corner is ss_hot.
+ENC at Cd 5 pF, 1 us CR-RC peaking preceded by the reset's high-pass, at the worst trim code, with Ib at the top of its spread (4.89 nA). The worst corner is ss_hot.
 
 | term (e- rms) | tt_hot | ss_hot |
 |---|---|---|
@@ -31,31 +31,31 @@ ENC at Cd 5 pF, 1 us CR-RC peaking preceded by the reset's high-pass, at the wor
 | Mb | 192 | 193 |
 | reset | 146 | 146 |
 | leakage 2qIs | 30 | 30 |
-| total | **331** | **341** |
+| total | **332** | **341** |
 | worst code | 3 | 3 |
-| against 350 (specification) | +19 (met) | +9 (met) |
-| against 300 (our goal) | -31 (missed) | -41 (missed) |
+| against 350 (specification) | +18 (met) | +9 (met) |
+| against 300 (our goal) | -32 (missed) | -41 (missed) |
 
 Every corner, worst code, with the reset and Mb from the kit's model (as the agreement with the CSA's simulation will use) and with full shot noise 2qI for both:
 
 | corner | code | ENC, kit's model | ENC, 2qI |
 |---|---|---|---|
 | tt_cold | 3 | 294 | 355 |
-| tt_hot | 3 | 331 | 375 |
-| ss_cold | 3 | 296 | 356 |
+| tt_hot | 3 | 332 | 375 |
+| ss_cold | 3 | 296 | 357 |
 | ss_hot | 3 | 341 | 383 |
 | ff_cold | 3 | 296 | 357 |
-| ff_hot | 3 | 323 | 368 |
+| ff_hot | 3 | 324 | 368 |
 | sf_cold | 3 | 294 | 355 |
-| sf_hot | 3 | 332 | 375 |
+| sf_hot | 3 | 333 | 376 |
 | fs_cold | 3 | 294 | 355 |
-| fs_hot | 3 | 331 | 374 |
+| fs_hot | 3 | 331 | 375 |
 
 - The budget closes against 350 e- at every corner, and does not close against our goal of 300 e-. Mb and the reset are the two largest terms after M1, and both are set by the current that the return row needs.
 - The reset's noise in the kit's model is 0.48 of 2qIr after the weighting at tt_hot, and Mb's stack gives 0.82 of 2qIb. The kit's pfet_01v8 gives less than full shot noise in weak inversion, and the nfet stack's noise rises above 1 MHz, where its inner nodes couple. The budget and the agreement with the CSA's simulation use the kit's model, and the 2qI column shows what full shot noise would give.
 - To reach 300 e- at ss_hot, the terms must lose 162 e- in quadrature. M1 gives 217 e-, the parallel terms 244 e- and M2, M1c and the sink 99 e-. The parallel terms are set by the Ib that the return needs at the largest Cf (the table of the largest Cf below), and M1's terms are at the optimum of the sweep. The goal stays unmet with this figure.
-- Scaled by the second simulations of the typical corner (M1 white x1.07, M1 1/f x1.06, M2 x0.97, sink x0.76), the worst corner would read 346 e-. This is an estimate for the agreement rows, not a figure of the sizing code.
-- The parallel terms are weighted with the reset's high-pass at each code, tau_f = Cf n UT / Ir, which is 2.34 us at code 3 and tt_hot. The slope n UT is the one that a DC run of the reset gives (50.9 mV at tt_hot), not UT, because the kit's pfet_01v8 turns on more slowly than the EKV form with its n-well on VDD.
+- Scaled by the second simulations of the typical corner (M1 white x1.07, M1 1/f x1.06, M2 x0.97, sink x0.76), the worst corner would read 347 e-. This is an estimate for the agreement rows, not a figure of the sizing code.
+- The parallel terms are weighted with the reset's high-pass at each code, tau_f = Cf n UT / Ir, which is 2.35 us at code 3 and tt_hot. The slope n UT is the one that a DC run of the reset gives (50.9 mV at tt_hot), not UT, because the kit's pfet_01v8 turns on more slowly than the EKV form with its n-well on VDD.
 
 ## Reset and Ib
 
@@ -64,39 +64,39 @@ The reset is picked from W/L 0.4 candidates by two runs of the kit's model at tt
 | W (um) | L (um) | coupling (fF) | ratio error | largest IC | picked |
 |---|---|---|---|---|---|
 | 1.0 | 2.5 | -2.04 | 0.35% | 0.029 | yes |
-| 2.0 | 5.0 | -8.12 | 1.39% | 0.024 |  |
-| 4.0 | 10.0 | -32.29 | 5.52% | 0.021 |  |
+| 2.0 | 5.0 | -8.12 | 1.38% | 0.024 |  |
+| 4.0 | 10.0 | -32.29 | 5.48% | 0.021 |  |
 
 
 
-The least Ir of the return formula, t = (Cf nUT/Ir) ln[(exp(u0) - 1)/(exp(u0/100) - 1)] with u0 = Q/(Cf nUT), for qfull at the largest Cf (219 fF) within 20 us. The slope nUT is measured by a DC run of the reset at each corner and n-well.
+The least Ir of the return formula, t = (Cf nUT/Ir) ln[(exp(u0) - 1)/(exp(u0/100) - 1)] with u0 = Q/(Cf nUT), for qfull at the largest Cf (221 fF) within 20 us. The slope nUT is measured by a DC run of the reset at each corner and n-well.
 
 | corner | slope, n-well on VDD (mV) | least Ir (nA) | baseline (V) | slope, n-well on OUT (mV) | least Ir (nA) | baseline (V) |
 |---|---|---|---|---|---|---|
-| tt_cold | 41.5 | 3.81 | 1.079 | 51.5 | 4.24 | 0.923 |
-| tt_hot | 50.9 | 4.22 | 0.904 | 60.5 | 4.65 | 0.706 |
-| ss_cold | 41.5 | 3.81 | 1.090 | 51.6 | 4.24 | 0.935 |
-| ss_hot | 51.1 | 4.22 | 0.915 | 60.8 | 4.66 | 0.719 |
-| ff_cold | 41.5 | 3.81 | 1.069 | 51.5 | 4.24 | 0.910 |
-| ff_hot | 50.7 | 4.21 | 0.893 | 60.0 | 4.63 | 0.693 |
-| sf_cold | 41.5 | 3.81 | 1.118 | 51.5 | 4.24 | 0.968 |
-| sf_hot | 50.9 | 4.21 | 0.943 | 60.7 | 4.66 | 0.752 |
-| fs_cold | 41.6 | 3.81 | 1.040 | 51.5 | 4.24 | 0.877 |
-| fs_hot | 51.0 | 4.22 | 0.865 | 59.2 | 4.59 | 0.661 |
+| tt_cold | 41.5 | 3.82 | 1.079 | 51.5 | 4.26 | 0.923 |
+| tt_hot | 50.9 | 4.23 | 0.904 | 60.5 | 4.66 | 0.706 |
+| ss_cold | 41.5 | 3.82 | 1.090 | 51.6 | 4.26 | 0.935 |
+| ss_hot | 51.1 | 4.24 | 0.915 | 60.8 | 4.68 | 0.719 |
+| ff_cold | 41.5 | 3.82 | 1.069 | 51.5 | 4.26 | 0.910 |
+| ff_hot | 50.7 | 4.22 | 0.893 | 60.0 | 4.64 | 0.693 |
+| sf_cold | 41.5 | 3.82 | 1.118 | 51.5 | 4.26 | 0.968 |
+| sf_hot | 50.9 | 4.23 | 0.943 | 60.7 | 4.68 | 0.752 |
+| fs_cold | 41.6 | 3.82 | 1.040 | 51.5 | 4.26 | 0.877 |
+| fs_hot | 51.0 | 4.23 | 0.865 | 59.2 | 4.61 | 0.661 |
 
 A transient run of the reset, Mb (20 instances), Cf and the detector behind an ideal amplifier of gain 5e+03 checks the formula at each hot corner. The run is the checked figure: where it is longer than 20 us, Ir is raised by the ratio and the run repeated.
 
 | corner | n-well | run | Ir (nA) | formula (us) | run (us) | baseline (V) | step (mV) |
 |---|---|---|---|---|---|---|---|
-| tt_hot | VDD | 1 | 4.216 | 19.95 | 19.63 | 0.900 | 228 |
-| ss_hot | VDD | 1 | 4.224 | 19.96 | 19.64 | 0.912 | 228 |
-| ff_hot | VDD | 1 | 4.208 | 19.95 | 19.62 | 0.889 | 228 |
-| sf_hot | VDD | 1 | 4.214 | 19.95 | 19.63 | 0.939 | 228 |
-| fs_hot | VDD | 1 | 4.219 | 19.95 | 19.63 | 0.862 | 228 |
-| tt_hot | OUT | 1 | 4.646 | 20.03 | 19.37 | 0.708 | 227 |
+| tt_hot | VDD | 1 | 4.231 | 19.96 | 19.63 | 0.901 | 226 |
+| ss_hot | VDD | 1 | 4.239 | 19.96 | 19.64 | 0.912 | 226 |
+| ff_hot | VDD | 1 | 4.223 | 19.95 | 19.62 | 0.889 | 226 |
+| sf_hot | VDD | 1 | 4.228 | 19.96 | 19.63 | 0.940 | 226 |
+| fs_hot | VDD | 1 | 4.233 | 19.96 | 19.63 | 0.862 | 226 |
+| tt_hot | OUT | 1 | 4.663 | 20.04 | 19.38 | 0.708 | 226 |
 
-- The lowest Ib that meets the return at every hot corner is 4.324 nA (Ir 4.224 nA plus Is). With the planned spread of ±6% the nominal Ib is 4.600 nA and the top of the spread 4.876 nA, which the budget carries.
-- The spread that fits between the return and ENC rows, with Ib's low end held at 4.324 nA, is ±11.1% (ENC 350 e- at its top, worst corner).
+- The lowest Ib that meets the return at every hot corner is 4.339 nA (Ir 4.239 nA plus Is). With the planned spread of ±6% the nominal Ib is 4.616 nA and the top of the spread 4.893 nA, which the budget carries.
+- The spread that fits between the return and ENC rows, with Ib's low end held at 4.339 nA, is ±10.9% (ENC 350 e- at its top, worst corner).
 - For ±10%, the worst corner is ss_hot at 348 e-; M2, M1c and the output sink give 99 e- together and the budget holds without a cut.
 - With the n-well on OUT the slope is larger, so the least Ir rises by about 11% and the baseline falls by about 177 mV. The n-well stays on VDD.
 
@@ -114,14 +114,14 @@ The largest Cf sets the Ir that the return needs (P9). For each bank, Ir is scal
 
 | bank bits (units) | largest Cf (fF) | lowest Ib (nA) | top of spread (nA) | worst corner | ENC (e- rms) | fits |
 |---|---|---|---|---|---|---|
-| 1 and 1 | 199 | 4.12 | 4.65 | ss_hot | 336 | yes |
-| 1 and 2 | 219 | 4.32 | 4.88 | ss_hot | 341 | yes |
-| 1 and 3 | 239 | 4.53 | 5.11 | ss_hot | 345 | no |
-| 2 and 3 | 259 | 4.74 | 5.35 | ss_hot | 350 | no |
+| 1 and 1 | 201 | 4.13 | 4.66 | ss_hot | 337 | yes |
+| 1 and 2 | 221 | 4.34 | 4.89 | ss_hot | 341 | yes |
+| 1 and 3 | 241 | 4.55 | 5.13 | ss_hot | 346 | no |
+| 2 and 3 | 261 | 4.76 | 5.37 | ss_hot | 350 | no |
 
 The bank of 1 and 2 units is the largest that fits, and is the one drawn.
 
-The 50 mV rule of the slide "Discharge Network (Reset)", R_F I_S >> 4kT/2q, on the reset as built at nominal Ib: R_F = nUT/Ir is 9.2 Mohm at fs_cold, so R_F I_S is 0.92 mV against 44 mV, the closest of the ten corners. The rule is not met at any corner. Even R_F I_S = 4kT/2q, with no margin, needs R_F of 436 Mohm, which this reset gives only at an Ir of 95 pA, and the return at the largest Cf would then take 800 us against 20 us. A reset that meets the return row cannot meet the rule, because the rule asks for an Ir no larger than Is while the return needs Ir near Q/(20 us).
+The 50 mV rule of the slide "Discharge Network (Reset)", R_F I_S >> 4kT/2q, on the reset as built at nominal Ib: R_F = nUT/Ir is 9.2 Mohm at fs_cold, so R_F I_S is 0.92 mV against 44 mV, the closest of the ten corners. The rule is not met at any corner. Even R_F I_S = 4kT/2q, with no margin, needs R_F of 436 Mohm, which this reset gives only at an Ir of 95 pA, and the return at the largest Cf would then take 802 us against 20 us. A reset that meets the return row cannot meet the rule, because the rule asks for an Ir no larger than Is while the return needs Ir near Q/(20 us).
 
 ## Input device
 
@@ -129,70 +129,70 @@ The sweep covers M1 widths of 100 to 8000 um in whole 10 um fingers, L of 0.15, 
 
 | Cd (pF) | corner | W (um) | L (um) | I_D (uA) | IC | C_G/C_S | code | ENC | M1 white | M1 1/f | M1c | M2 | output sink | Mb | reset | leakage 2qIs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | tt_cold | 1040 | 0.15 | 220 | 0.075 | 0.588 | 3 | 234 | 30 | 82 | 13 | 18 | 19 | 171 | 127 | 30 |
+| 1 | tt_cold | 1040 | 0.15 | 220 | 0.075 | 0.587 | 3 | 234 | 31 | 82 | 13 | 18 | 19 | 171 | 128 | 30 |
 | 1 | tt_hot | 850 | 0.15 | 220 | 0.06 | 0.476 | 3 | 261 | 40 | 78 | 14 | 21 | 20 | 192 | 146 | 30 |
-| 1 | ss_cold | 1040 | 0.15 | 220 | 0.065 | 0.602 | 3 | 234 | 32 | 80 | 11 | 18 | 19 | 171 | 128 | 30 |
-| 1 | ss_hot | 850 | 0.15 | 220 | 0.046 | 0.500 | 3 | 262 | 40 | 83 | 11 | 22 | 21 | 193 | 146 | 30 |
-| 1 | ff_cold | 1040 | 0.15 | 185 | 0.053 | 0.573 | 3 | 235 | 31 | 83 | 16 | 19 | 21 | 171 | 127 | 30 |
-| 1 | ff_hot | 850 | 0.15 | 220 | 0.082 | 0.450 | 3 | 259 | 39 | 74 | 19 | 20 | 20 | 192 | 146 | 30 |
-| 1 | sf_cold | 1040 | 0.15 | 220 | 0.076 | 0.588 | 3 | 234 | 31 | 81 | 13 | 18 | 19 | 171 | 127 | 30 |
-| 1 | sf_hot | 850 | 0.15 | 220 | 0.057 | 0.483 | 3 | 261 | 40 | 79 | 14 | 21 | 20 | 192 | 146 | 30 |
-| 1 | fs_cold | 1040 | 0.15 | 220 | 0.076 | 0.586 | 3 | 234 | 30 | 82 | 13 | 18 | 19 | 171 | 127 | 30 |
-| 1 | fs_hot | 850 | 0.15 | 220 | 0.062 | 0.472 | 3 | 260 | 39 | 78 | 14 | 21 | 20 | 192 | 146 | 30 |
-| 2 | tt_cold | 1530 | 0.15 | 220 | 0.051 | 0.495 | 3 | 248 | 49 | 104 | 21 | 28 | 30 | 171 | 127 | 30 |
-| 2 | tt_hot | 1260 | 0.15 | 220 | 0.04 | 0.403 | 3 | 277 | 65 | 103 | 23 | 34 | 32 | 192 | 146 | 30 |
+| 1 | ss_cold | 1040 | 0.15 | 220 | 0.065 | 0.601 | 3 | 234 | 32 | 80 | 11 | 18 | 19 | 171 | 128 | 30 |
+| 1 | ss_hot | 850 | 0.15 | 220 | 0.046 | 0.500 | 3 | 263 | 40 | 83 | 11 | 22 | 21 | 193 | 146 | 30 |
+| 1 | ff_cold | 1040 | 0.15 | 185 | 0.053 | 0.572 | 3 | 235 | 31 | 83 | 16 | 19 | 21 | 171 | 127 | 30 |
+| 1 | ff_hot | 850 | 0.15 | 220 | 0.082 | 0.450 | 3 | 260 | 39 | 74 | 19 | 20 | 20 | 192 | 146 | 30 |
+| 1 | sf_cold | 1040 | 0.15 | 220 | 0.076 | 0.587 | 3 | 234 | 31 | 82 | 13 | 18 | 19 | 171 | 128 | 30 |
+| 1 | sf_hot | 850 | 0.15 | 220 | 0.057 | 0.483 | 3 | 261 | 40 | 79 | 14 | 21 | 20 | 192 | 147 | 30 |
+| 1 | fs_cold | 1040 | 0.15 | 220 | 0.076 | 0.585 | 3 | 234 | 30 | 82 | 13 | 18 | 19 | 171 | 128 | 30 |
+| 1 | fs_hot | 850 | 0.15 | 220 | 0.062 | 0.471 | 3 | 261 | 39 | 78 | 14 | 21 | 20 | 193 | 146 | 30 |
+| 2 | tt_cold | 1530 | 0.15 | 220 | 0.051 | 0.495 | 3 | 249 | 49 | 104 | 21 | 28 | 30 | 171 | 128 | 30 |
+| 2 | tt_hot | 1260 | 0.15 | 220 | 0.04 | 0.402 | 3 | 277 | 65 | 103 | 23 | 34 | 32 | 192 | 146 | 30 |
 | 2 | ss_cold | 1530 | 0.15 | 220 | 0.044 | 0.507 | 3 | 249 | 51 | 103 | 17 | 28 | 31 | 171 | 128 | 30 |
-| 2 | ss_hot | 1140 | 0.15 | 220 | 0.034 | 0.389 | 3 | 280 | 63 | 112 | 17 | 34 | 33 | 193 | 146 | 30 |
-| 2 | ff_cold | 1680 | 0.15 | 220 | 0.039 | 0.522 | 3 | 250 | 48 | 107 | 27 | 28 | 30 | 171 | 127 | 30 |
-| 2 | ff_hot | 1140 | 0.15 | 220 | 0.061 | 0.349 | 3 | 274 | 62 | 98 | 29 | 32 | 30 | 192 | 146 | 30 |
-| 2 | sf_cold | 1530 | 0.15 | 220 | 0.051 | 0.495 | 3 | 248 | 49 | 104 | 21 | 28 | 30 | 171 | 127 | 30 |
-| 2 | sf_hot | 1260 | 0.15 | 220 | 0.038 | 0.409 | 3 | 277 | 65 | 103 | 23 | 34 | 33 | 192 | 146 | 30 |
-| 2 | fs_cold | 1530 | 0.15 | 220 | 0.052 | 0.493 | 3 | 248 | 49 | 104 | 21 | 28 | 30 | 171 | 127 | 30 |
-| 2 | fs_hot | 1260 | 0.15 | 220 | 0.042 | 0.398 | 3 | 277 | 64 | 103 | 23 | 33 | 32 | 192 | 146 | 30 |
-| 3.3 | tt_cold | 2050 | 0.15 | 220 | 0.038 | 0.429 | 3 | 269 | 72 | 127 | 31 | 40 | 44 | 171 | 127 | 30 |
-| 3.3 | tt_hot | 1530 | 0.15 | 220 | 0.033 | 0.320 | 3 | 301 | 92 | 131 | 32 | 48 | 46 | 192 | 146 | 30 |
-| 3.3 | ss_cold | 2050 | 0.15 | 220 | 0.033 | 0.440 | 3 | 269 | 74 | 128 | 26 | 41 | 44 | 171 | 128 | 30 |
+| 2 | ss_hot | 1260 | 0.15 | 220 | 0.031 | 0.424 | 3 | 280 | 66 | 110 | 18 | 35 | 34 | 193 | 146 | 30 |
+| 2 | ff_cold | 1680 | 0.15 | 220 | 0.039 | 0.521 | 3 | 250 | 48 | 107 | 27 | 28 | 30 | 171 | 127 | 30 |
+| 2 | ff_hot | 1140 | 0.15 | 220 | 0.061 | 0.349 | 3 | 275 | 62 | 98 | 29 | 32 | 30 | 192 | 146 | 30 |
+| 2 | sf_cold | 1530 | 0.15 | 220 | 0.051 | 0.495 | 3 | 249 | 49 | 104 | 21 | 28 | 30 | 171 | 128 | 30 |
+| 2 | sf_hot | 1260 | 0.15 | 220 | 0.038 | 0.408 | 3 | 277 | 65 | 103 | 23 | 34 | 33 | 192 | 147 | 30 |
+| 2 | fs_cold | 1530 | 0.15 | 220 | 0.052 | 0.493 | 3 | 249 | 49 | 104 | 21 | 28 | 30 | 171 | 128 | 30 |
+| 2 | fs_hot | 1260 | 0.15 | 220 | 0.042 | 0.398 | 3 | 277 | 64 | 103 | 23 | 33 | 32 | 193 | 146 | 30 |
+| 3.3 | tt_cold | 2050 | 0.15 | 220 | 0.038 | 0.429 | 3 | 269 | 72 | 127 | 31 | 40 | 44 | 171 | 128 | 30 |
+| 3.3 | tt_hot | 1530 | 0.15 | 220 | 0.033 | 0.319 | 3 | 301 | 92 | 131 | 32 | 48 | 46 | 192 | 146 | 30 |
+| 3.3 | ss_cold | 2050 | 0.15 | 220 | 0.033 | 0.440 | 3 | 270 | 74 | 128 | 26 | 41 | 44 | 171 | 128 | 30 |
 | 3.3 | ss_hot | 1530 | 0.15 | 220 | 0.026 | 0.336 | 3 | 306 | 94 | 142 | 25 | 50 | 48 | 193 | 146 | 30 |
-| 3.3 | ff_cold | 2050 | 0.15 | 220 | 0.032 | 0.420 | 3 | 270 | 68 | 133 | 37 | 39 | 42 | 171 | 127 | 30 |
+| 3.3 | ff_cold | 2050 | 0.15 | 220 | 0.032 | 0.420 | 3 | 271 | 68 | 133 | 37 | 39 | 42 | 171 | 127 | 30 |
 | 3.3 | ff_hot | 1530 | 0.15 | 220 | 0.045 | 0.301 | 3 | 297 | 91 | 121 | 42 | 46 | 44 | 192 | 146 | 30 |
-| 3.3 | sf_cold | 2050 | 0.15 | 220 | 0.038 | 0.429 | 3 | 269 | 72 | 127 | 31 | 40 | 44 | 171 | 127 | 30 |
-| 3.3 | sf_hot | 1530 | 0.15 | 220 | 0.031 | 0.324 | 3 | 301 | 93 | 131 | 32 | 48 | 46 | 192 | 146 | 30 |
-| 3.3 | fs_cold | 2050 | 0.15 | 220 | 0.038 | 0.427 | 3 | 269 | 72 | 127 | 31 | 40 | 43 | 171 | 127 | 30 |
-| 3.3 | fs_hot | 1530 | 0.15 | 220 | 0.035 | 0.316 | 3 | 300 | 92 | 131 | 32 | 47 | 46 | 192 | 146 | 30 |
-| 5 | tt_cold | 2490 | 0.15 | 220 | 0.031 | 0.361 | 3 | 297 | 99 | 154 | 42 | 55 | 59 | 171 | 127 | 30 |
+| 3.3 | sf_cold | 2050 | 0.15 | 220 | 0.038 | 0.429 | 3 | 269 | 72 | 127 | 31 | 40 | 44 | 171 | 128 | 30 |
+| 3.3 | sf_hot | 1530 | 0.15 | 220 | 0.031 | 0.324 | 3 | 301 | 93 | 131 | 32 | 48 | 46 | 192 | 147 | 30 |
+| 3.3 | fs_cold | 2050 | 0.15 | 220 | 0.038 | 0.427 | 3 | 269 | 72 | 127 | 31 | 40 | 43 | 171 | 128 | 30 |
+| 3.3 | fs_hot | 1530 | 0.15 | 220 | 0.035 | 0.316 | 3 | 301 | 92 | 131 | 32 | 47 | 46 | 193 | 146 | 30 |
+| 5 | tt_cold | 2490 | 0.15 | 220 | 0.031 | 0.361 | 3 | 297 | 99 | 154 | 42 | 55 | 59 | 171 | 128 | 30 |
 | 5 | tt_hot | 1860 | 0.15 | 220 | 0.027 | 0.267 | 3 | 336 | 128 | 163 | 45 | 66 | 63 | 192 | 146 | 30 |
 | 5 | ss_cold | 2260 | 0.15 | 220 | 0.03 | 0.339 | 3 | 299 | 98 | 160 | 34 | 54 | 58 | 171 | 128 | 30 |
 | 5 | ss_hot | 1860 | 0.15 | 220 | 0.021 | 0.281 | 3 | 344 | 130 | 178 | 35 | 69 | 66 | 193 | 146 | 30 |
-| 5 | ff_cold | 2490 | 0.15 | 220 | 0.027 | 0.354 | 3 | 299 | 93 | 162 | 51 | 53 | 57 | 171 | 127 | 30 |
-| 5 | ff_hot | 1860 | 0.15 | 220 | 0.037 | 0.252 | 3 | 330 | 127 | 149 | 59 | 64 | 61 | 192 | 146 | 30 |
-| 5 | sf_cold | 2490 | 0.15 | 220 | 0.032 | 0.361 | 3 | 297 | 99 | 154 | 42 | 55 | 59 | 171 | 127 | 30 |
-| 5 | sf_hot | 1860 | 0.15 | 220 | 0.026 | 0.271 | 3 | 337 | 129 | 164 | 45 | 67 | 64 | 192 | 146 | 30 |
-| 5 | fs_cold | 2490 | 0.15 | 220 | 0.032 | 0.359 | 3 | 297 | 99 | 154 | 42 | 55 | 59 | 171 | 127 | 30 |
-| 5 | fs_hot | 1860 | 0.15 | 220 | 0.029 | 0.264 | 3 | 335 | 128 | 163 | 45 | 65 | 63 | 192 | 146 | 30 |
-| 7 | tt_cold | 2740 | 0.15 | 220 | 0.029 | 0.295 | 3 | 332 | 127 | 186 | 54 | 70 | 75 | 171 | 127 | 30 |
-| 7 | tt_hot | 2260 | 0.15 | 220 | 0.023 | 0.239 | 0 | 382 | 178 | 197 | 60 | 90 | 85 | 189 | 141 | 29 |
+| 5 | ff_cold | 2490 | 0.15 | 220 | 0.027 | 0.354 | 3 | 300 | 93 | 162 | 51 | 53 | 57 | 171 | 127 | 30 |
+| 5 | ff_hot | 1860 | 0.15 | 220 | 0.037 | 0.252 | 3 | 330 | 127 | 149 | 59 | 63 | 61 | 192 | 146 | 30 |
+| 5 | sf_cold | 2490 | 0.15 | 220 | 0.032 | 0.361 | 3 | 297 | 99 | 154 | 42 | 55 | 59 | 171 | 128 | 30 |
+| 5 | sf_hot | 1860 | 0.15 | 220 | 0.026 | 0.271 | 3 | 337 | 129 | 164 | 45 | 67 | 64 | 192 | 147 | 30 |
+| 5 | fs_cold | 2490 | 0.15 | 220 | 0.032 | 0.359 | 3 | 297 | 99 | 154 | 42 | 55 | 59 | 171 | 128 | 30 |
+| 5 | fs_hot | 1860 | 0.15 | 220 | 0.029 | 0.264 | 3 | 335 | 128 | 163 | 45 | 65 | 63 | 193 | 146 | 30 |
+| 7 | tt_cold | 2740 | 0.15 | 220 | 0.029 | 0.294 | 3 | 332 | 127 | 186 | 54 | 70 | 75 | 171 | 128 | 30 |
+| 7 | tt_hot | 2260 | 0.15 | 220 | 0.023 | 0.239 | 0 | 382 | 177 | 197 | 60 | 90 | 85 | 189 | 141 | 29 |
 | 7 | ss_cold | 2740 | 0.15 | 220 | 0.025 | 0.301 | 3 | 335 | 130 | 190 | 45 | 71 | 77 | 171 | 128 | 30 |
-| 7 | ss_hot | 2260 | 0.15 | 220 | 0.017 | 0.251 | 0 | 393 | 180 | 216 | 48 | 94 | 89 | 189 | 141 | 29 |
+| 7 | ss_hot | 2260 | 0.15 | 220 | 0.017 | 0.251 | 0 | 393 | 180 | 216 | 48 | 94 | 89 | 190 | 141 | 29 |
 | 7 | ff_cold | 3020 | 0.15 | 220 | 0.022 | 0.315 | 3 | 335 | 124 | 189 | 67 | 70 | 75 | 171 | 127 | 30 |
 | 7 | ff_hot | 2050 | 0.15 | 220 | 0.034 | 0.206 | 0 | 373 | 172 | 184 | 77 | 85 | 80 | 189 | 141 | 29 |
-| 7 | sf_cold | 2740 | 0.15 | 220 | 0.029 | 0.295 | 3 | 332 | 127 | 186 | 54 | 70 | 76 | 171 | 127 | 30 |
+| 7 | sf_cold | 2740 | 0.15 | 220 | 0.029 | 0.295 | 3 | 332 | 127 | 186 | 54 | 70 | 76 | 171 | 128 | 30 |
 | 7 | sf_hot | 2260 | 0.15 | 220 | 0.021 | 0.243 | 0 | 383 | 179 | 198 | 60 | 91 | 86 | 189 | 141 | 29 |
-| 7 | fs_cold | 2740 | 0.15 | 220 | 0.029 | 0.294 | 3 | 332 | 126 | 186 | 54 | 70 | 75 | 171 | 127 | 30 |
-| 7 | fs_hot | 2260 | 0.15 | 220 | 0.023 | 0.236 | 0 | 381 | 177 | 197 | 60 | 90 | 85 | 189 | 140 | 29 |
-| 10 | tt_cold | 3330 | 0.15 | 220 | 0.023 | 0.257 | 0 | 391 | 179 | 226 | 74 | 97 | 103 | 167 | 122 | 28 |
+| 7 | fs_cold | 2740 | 0.15 | 220 | 0.029 | 0.293 | 3 | 332 | 126 | 186 | 54 | 70 | 75 | 171 | 128 | 30 |
+| 7 | fs_hot | 2260 | 0.15 | 220 | 0.023 | 0.236 | 0 | 381 | 177 | 197 | 60 | 90 | 85 | 189 | 141 | 29 |
+| 10 | tt_cold | 3330 | 0.15 | 220 | 0.023 | 0.257 | 0 | 391 | 179 | 226 | 74 | 97 | 103 | 167 | 122 | 29 |
 | 10 | tt_hot | 2740 | 0.15 | 220 | 0.019 | 0.206 | 0 | 457 | 242 | 242 | 82 | 122 | 116 | 189 | 141 | 29 |
-| 10 | ss_cold | 3330 | 0.15 | 220 | 0.02 | 0.263 | 0 | 395 | 184 | 232 | 61 | 99 | 105 | 167 | 123 | 28 |
-| 10 | ss_hot | 2740 | 0.15 | 220 | 0.014 | 0.217 | 0 | 471 | 245 | 265 | 65 | 128 | 121 | 189 | 141 | 29 |
-| 10 | ff_cold | 3670 | 0.15 | 220 | 0.018 | 0.276 | 0 | 393 | 175 | 228 | 91 | 97 | 102 | 167 | 122 | 28 |
+| 10 | ss_cold | 3330 | 0.15 | 220 | 0.02 | 0.263 | 0 | 395 | 184 | 232 | 61 | 99 | 105 | 168 | 123 | 29 |
+| 10 | ss_hot | 2740 | 0.15 | 220 | 0.014 | 0.217 | 0 | 472 | 245 | 265 | 65 | 128 | 121 | 190 | 141 | 29 |
+| 10 | ff_cold | 3670 | 0.15 | 220 | 0.018 | 0.276 | 0 | 393 | 175 | 228 | 91 | 97 | 102 | 167 | 122 | 29 |
 | 10 | ff_hot | 2490 | 0.15 | 220 | 0.028 | 0.178 | 0 | 445 | 235 | 224 | 104 | 115 | 109 | 189 | 141 | 29 |
-| 10 | sf_cold | 3330 | 0.15 | 220 | 0.024 | 0.258 | 0 | 390 | 179 | 226 | 73 | 97 | 103 | 167 | 122 | 28 |
+| 10 | sf_cold | 3330 | 0.15 | 220 | 0.024 | 0.258 | 0 | 390 | 179 | 226 | 73 | 97 | 103 | 167 | 123 | 28 |
 | 10 | sf_hot | 2490 | 0.15 | 220 | 0.019 | 0.192 | 0 | 458 | 239 | 250 | 80 | 121 | 115 | 189 | 141 | 29 |
-| 10 | fs_cold | 3330 | 0.15 | 220 | 0.024 | 0.257 | 0 | 390 | 179 | 227 | 74 | 97 | 103 | 167 | 122 | 28 |
-| 10 | fs_hot | 2740 | 0.15 | 220 | 0.019 | 0.204 | 0 | 456 | 241 | 242 | 82 | 122 | 115 | 189 | 140 | 29 |
+| 10 | fs_cold | 3330 | 0.15 | 220 | 0.024 | 0.256 | 0 | 391 | 179 | 227 | 74 | 97 | 103 | 167 | 122 | 29 |
+| 10 | fs_hot | 2740 | 0.15 | 220 | 0.019 | 0.204 | 0 | 456 | 241 | 242 | 82 | 121 | 115 | 189 | 141 | 29 |
 
 ![ENC against M1's width](sizing_enc.png)
 
-The chosen M1 is the one with the least ENC at the worst corner for the specified Cd of 5 pF, with M1c at the inversion level (of 0.3, 1, 3) that gives the least ENC. Its C_G/C_S is 0.297 at tt_hot.
+The chosen M1 is the one with the least ENC at the worst corner for the specified Cd of 5 pF, with M1c at the inversion level (of 0.3, 1, 3) that gives the least ENC. Its C_G/C_S is 0.296 at tt_hot.
 
 - The optima take L of 0.15 um and currents of 185, 220 uA.
 - The full-ENC optimum has C_G/C_S of 0.18 to 0.60, between the white result of the check below (well under 1/3 in moderate inversion) and the 1/f result, C_G = C_S. It falls as Cd rises at every corner.
@@ -263,7 +263,7 @@ In weak inversion the nfet_01v8 model gives 1.63 to 2.26 times full shot noise a
 
 - The model's ENC term against the run: M2 +3% (gm +2%), output sink +31% (gm +24%). A positive figure means the budget counts that device pessimistically.
 - The numeric weighting against the closed form of an ideal CR-RC: parallel 9.23632e-07 s against 9.23632e-07 s (e^2 tau/8), series 923632 against 923632 per s (e^2/(8 tau)), 1/f at alpha 1 3.69453 against 3.69453 (e^2/2), at alpha 0.84 25.3305 against 25.3305.
-- The reset's high-pass at code 0 and tt_hot (tau_f 1.70 us) weights the parallel terms by 0.74, the series white by 1.62 and the 1/f by 1.32 in power; at code 3 (tau_f 2.34 us) by 0.80, 1.48 and 1.28.
+- The reset's high-pass at code 0 and tt_hot (tau_f 1.71 us) weights the parallel terms by 0.74, the series white by 1.62 and the 1/f by 1.32 in power; at code 3 (tau_f 2.35 us) by 0.80, 1.48 and 1.28.
 
 ## Run
 
