@@ -5,13 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from ..layout.params import L_MAX as MAX_LENGTH, L_MIN as MIN_LENGTH, W_MIN as MIN_WIDTH
 from . import spice
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
 MODEL = "msky130_fd_pr__nfet_01v8"  # the M line inside the kit's subcircuit
-MIN_WIDTH = 0.42  # um
-MIN_LENGTH = 0.15  # um
-MAX_LENGTH = 20.2  # um, last bin of the combined models
 
 FOLD_VOLTAGE = 1.2
 DRAIN_TARGET = 0.5

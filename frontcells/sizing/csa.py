@@ -3,13 +3,12 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from ..layout.params import L_MIN, W_MIN
 from . import ekv
+from .design import INSTANCE_L_MAX as L_MAX
 from .enc import Shaper
 from .spice import CHARGE
 
-W_MIN = 0.42  # um
-L_MIN = 0.15
-L_MAX = 20.0  # um, one instance inside the combined library's bins
 TERMS = ("m1_white", "m1_flicker", "m1c", "m2", "sink", "mb", "reset", "leakage")
 PARALLEL = ("mb", "reset", "leakage")
 

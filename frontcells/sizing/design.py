@@ -3,6 +3,7 @@ import tomllib
 
 import numpy as np
 
+from ..layout.params import W_MIN
 from . import ekv, spice
 
 TYPICAL = "tt_hot"  # the typical corner of the budget and the picks
@@ -60,6 +61,7 @@ C_WIRING = 50e-15  # IN wiring, the reset and Mb drains, the MiM top-plate paras
 GOAL = 300.0
 
 LIMITS = spice.LIMITS
+INSTANCE_L_MAX = 20.0  # um, one instance of a series stack, inside the simulated bins
 
 
 def spec_limit(name, key="max", limits=LIMITS):
@@ -94,7 +96,7 @@ def width_for(current, level, length, ispec_sq, finger=None):
     width = current * length / (level * ispec_sq)
     if finger:
         return max(1, math.ceil(width / finger - 1e-9)) * finger
-    return max(width, 0.42)
+    return max(width, W_MIN)
 
 
 def fold_vdsat():

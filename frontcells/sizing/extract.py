@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -139,18 +138,13 @@ def point_deck(item, device, points, kit=spice.KIT):
 
 
 def run_points(item, device, points, folder, kit=spice.KIT):
-    deck = point_deck(item, device, points, kit)
     path = Path(folder)
     path.mkdir(parents=True, exist_ok=True)
-    (path / "points.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "points.sp"], cwd=path, capture_output=True, text=True,
-                            timeout=spice.RUN_LIMIT_S, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = result.stdout + result.stderr
-    (path / "points.out").write_text(text)
-    if result.returncode != 0 or "could not find a valid modelname" in text or re.search(r"(?m)^Error", text):
-        raise ExtractionError(f"{path}/points.sp: ngspice failed (exit {result.returncode})")
+    for index in range(len(points)):
+        (path / f"noise_{index}.txt").unlink(missing_ok=True)
+    printed = spice.run_text(point_deck(item, device, points, kit), path, "points")
     rows = {}
-    for line in result.stdout.splitlines():
+    for line in printed.splitlines():
         match = re.match(r"^(op|acg|acd)_(\d+) = (.*)$", line.strip())
         if match:
             rows.setdefault(int(match.group(2)), {})[match.group(1)] = [float(v) for v in match.group(3).split()]
@@ -160,7 +154,10 @@ def run_points(item, device, points, folder, kit=spice.KIT):
     rows = {index: rows[index]["op"] + rows[index]["acg"] + rows[index]["acd"] for index in rows}
     spectra = []
     for index in range(len(points)):
-        data = np.loadtxt(path / f"noise_{index}.txt")
+        try:
+            data = np.loadtxt(path / f"noise_{index}.txt", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise ExtractionError(f"{path}: noise of point {index} not read: {error}") from None
         spectra.append((data[:, 0], data[:, 1] ** 2))
     return [rows[index] for index in range(len(points))], spectra
 

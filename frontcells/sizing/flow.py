@@ -241,7 +241,7 @@ def run(work=WORK):
     kit = params.load()
     corners = spice.corners()
     names = [item.name for item in corners]
-    typical = spice.corner("tt_hot")
+    typical = _typical(corners)
     hot = [item for item in corners if item.name in design.CHECK_CORNERS]
     work = Path(work)
     limit = design.spec_limit("enc")
@@ -266,17 +266,16 @@ def run(work=WORK):
     guess_high = (guess + leakage) / (1.0 - design.IB_SPREAD) * (1.0 + design.IB_SPREAD)
     out["mb_rows"], mb_count = mb_choice(corners, kit, guess_high, work / "mb")
     out["mb_count"] = mb_count
-    mb_probe = mb_count
 
     # the checked Ir at the hot corners, the n-well as chosen
     starts = {row["corner"]: row["ir"] for row in formula if row["well"] == design.WELL}
-    checked = _parallel(lambda item: checked_current(item, cf_high, starts[item.name], reset_w, reset_l, mb_probe,
+    checked = _parallel(lambda item: checked_current(item, cf_high, starts[item.name], reset_w, reset_l, mb_count,
                                                      work / f"return_{item.name}", leakage), [(item,) for item in hot])
     out["checks"] = {item.name: history for item, (_, history) in zip(hot, checked)}
     ir_low = max(ir for ir, _ in checked)
     other = next(row for row in formula if row["well"] != design.WELL and row["corner"] == typical.name)
     out["check_other_well"] = reset.return_check(typical, cf_high, other["ir"] + leakage, reset_w, reset_l,
-                                                 other["well"], design.MB_W, design.MB_L, mb_probe,
+                                                 other["well"], design.MB_W, design.MB_L, mb_count,
                                                  work / "return_other_well", q=typical.param("qfull"), is_=leakage,
                                                  cd=typical.param("cd"))
     ib_low = ir_low + leakage
@@ -294,9 +293,6 @@ def run(work=WORK):
     for item, reset_run, mb_run in zip(corners, reset_runs, mb_runs):
         measured[item.name] = csa.Measured(slopes[item.name], (reset_run[1], reset_run[2]), ib_high - leakage,
                                            (mb_run[1], mb_run[2]), ib_high)
-    out["baselines"] = {item.name: run[0] for item, run in zip(corners, reset_runs)}
-    out["couplings"] = {item.name: run[3] for item, run in zip(corners, reset_runs)}
-    out["mb_gates"] = {item.name: run[0] for item, run in zip(corners, mb_runs)}
     shot = {name: csa.Measured.shot(slopes[name]) for name in names}
 
     # M1 at each Cd and corner, then the chosen sizes for the specified Cd
@@ -308,7 +304,6 @@ def run(work=WORK):
                      mb_w=design.MB_W, mb_l=design.MB_L, mb_count=mb_count, cf_unit=unit,
                      cf0_units=design.CF0_UNITS, bit_units=design.BIT_UNITS, cinj_units=design.CINJ_UNITS,
                      c_wiring=design.C_WIRING)
-    out["devices"] = devices
     sweep = []
     for cd in design.CD_SWEEP:
         for item in corners:
@@ -319,9 +314,9 @@ def run(work=WORK):
             sweep.append({"cd": cd, "corner": item.name, "front": front, "code": code, "result": result,
                           "c_gate": c_gate, "c_source": c_source})
     out["sweep"] = sweep
-    front, level_c = chosen_input({"base": base, "m1c": devices["m1c"]}, corners, kit, environments, measured,
+    front, _ = chosen_input({"base": base, "m1c": devices["m1c"]}, corners, kit, environments, measured,
                                   current_max)
-    out["front"], out["m1c_level"] = front, level_c
+    out["front"] = front
     rows, worst = worst_over_corners(front, corners, kit, environments, measured)
     out["budget"] = rows
     out["worst"] = worst
@@ -370,7 +365,7 @@ def kit_table(kit, corner):
             k, alpha = figures.flicker(length, 0.1)
             rows.append({"device": device, "l": length, "n": figures.n(length), "n_weak": figures.n_weak(length),
                          "ispec_sq": figures.ispec_sq(length), "vt0": figures.vt0(length),
-                         "fit_rms": float(figures._per_length("fit_rms", length)),
+                         "fit_rms": figures.fit_rms(length),
                          "shot_share": float(figures.shot_share(length, 0.01)),
                          "excess": float(figures.noise_excess(length, 0.1)), "k": float(k), "alpha": float(alpha),
                          "cox": figures.cox, "cov": figures.cov})

@@ -70,6 +70,9 @@ class Device:
     def vt0(self, length):
         return float(self._per_length("vt0", length))
 
+    def fit_rms(self, length):
+        return float(self._per_length("fit_rms", length))
+
     def _per_level(self, key, length, level):
         log_length = float(self._check_length(length))
         level = np.asarray(level, float)

@@ -5,12 +5,12 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .design import INSTANCE_L_MAX as L_INSTANCE_MAX
 
 VREF = 0.55  # V, IN as the amplifier holds it
 GAIN = 5000.0
 WELLS = ("vdd", "out")
 BAND = 0.01  # share of the step that counts as returned
-L_INSTANCE_MAX = 20.0  # um, longest instance inside the combined library's bins
 
 SWEEP_V = (0.6, 1.6, 0.001)  # source voltage of the reset alone, start, stop, step
 FIT_SPAN = 0.5  # natural-log units of current either side of the operating point

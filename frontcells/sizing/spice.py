@@ -15,9 +15,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
-# ngspice prints long runs in seconds, so the only bound on a run is this count of seconds
-# before it is stopped and reported as failed.
-RUN_LIMIT_S = 900
+RUN_LIMIT_S = 900  # a run still going after this is stopped and reported as failed
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -83,8 +81,8 @@ def header(item, kit=KIT):
     return f".lib {library} {item.process}\n.temp {item.temp:g}\n"
 
 
-def run(deck, folder, name="run"):
-    """Runs one deck in its own folder on one thread and returns every 'name = value' line it printed."""
+def run_text(deck, folder, name="run"):
+    """Runs one deck in its own folder on one thread, fails on any ngspice error, and returns what it printed."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -103,8 +101,13 @@ def run(deck, folder, name="run"):
                                            r"singular matrix|timestep too small", text):
         lines = [line for line in text.splitlines() if re.search(r"(?i)error|abort|not find|singular|too small", line)]
         raise SpiceError(f"{path}: ngspice failed (exit {result.returncode}): " + " | ".join(lines[:5]))
+    return result.stdout
+
+
+def run(deck, folder, name="run"):
+    """Runs one deck as run_text does and returns every 'name = value' line it printed."""
     values = {}
-    for line in result.stdout.splitlines():
+    for line in run_text(deck, folder, name).splitlines():
         match = VALUE.match(line)
         if match:
             key = match.group(1).split(".")[-1]

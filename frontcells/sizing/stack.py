@@ -3,14 +3,15 @@ from pathlib import Path
 
 import numpy as np
 
+from ..layout.params import L_MIN, W_MIN
 from . import spice
+from .design import INSTANCE_L_MAX
 from .spice import CHARGE
 
 DRAIN_V = 0.5  # IN, near M1's gate voltage
 GATE_SWEEP = (0.2, 1.4, 0.0005)
 NOISE_BAND = (1.0, 1e8)  # Hz
 POINTS_PER_DECADE = 10
-INSTANCE_L_MAX = 20.0
 SPECTRUM = "spectrum.txt"
 COUPLING_FREQUENCY = 1e5
 
@@ -44,7 +45,7 @@ def device_noise(corner, device, width, length, current, drain_v, folder, kit=sp
         raise ValueError(f"device is nfet_01v8 or pfet_01v8, not {device!r}")
     if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
         raise ValueError(f"current must be positive, got {current!r}")
-    if not (math.isfinite(width) and width >= 0.42 and math.isfinite(length) and 0.15 <= length <= INSTANCE_L_MAX):
+    if not (math.isfinite(width) and width >= W_MIN and math.isfinite(length) and L_MIN <= length <= INSTANCE_L_MAX):
         raise ValueError(f"W {width} L {length} um is outside the kit's bins")
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / SPECTRUM).unlink(missing_ok=True)
@@ -59,8 +60,8 @@ def stack_noise(corner, width, length, count, current, folder, kit=spice.KIT):
     """Gate voltage and drain noise spectrum of a series stack at its current, drain on IN."""
     if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
         raise ValueError(f"stack current must be positive, got {current!r}")
-    if not (isinstance(count, int) and count >= 1 and math.isfinite(width) and width >= 0.42
-            and math.isfinite(length) and 0.15 <= length <= INSTANCE_L_MAX):
+    if not (isinstance(count, int) and count >= 1 and math.isfinite(width) and width >= W_MIN
+            and math.isfinite(length) and L_MIN <= length <= INSTANCE_L_MAX):
         raise ValueError(f"stack of {count} x W {width} L {length} um is outside the kit's bins")
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / SPECTRUM).unlink(missing_ok=True)
@@ -91,7 +92,7 @@ def reset_noise(corner, width, length, well, current, folder, drain_v=0.55, kit=
         raise ValueError(f"the reset's n-well goes to 'vdd' or 'out', not {well!r}")
     if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
         raise ValueError(f"reset current must be positive, got {current!r}")
-    if not (math.isfinite(width) and width >= 0.42 and math.isfinite(length) and 0.15 <= length <= INSTANCE_L_MAX):
+    if not (math.isfinite(width) and width >= W_MIN and math.isfinite(length) and L_MIN <= length <= INSTANCE_L_MAX):
         raise ValueError(f"reset W {width} L {length} um is outside the kit's bins")
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / SPECTRUM).unlink(missing_ok=True)
