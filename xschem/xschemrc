@@ -1,0 +1,17 @@
+if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A/libs.tech/xschem/sky130_fd_pr]} {
+  puts stderr "error: PDK_ROOT does not hold sky130A/libs.tech/xschem/sky130_fd_pr"
+  exit 1
+}
+
+# LIBRARY PATH
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/sky130A/libs.tech/xschem
+append XSCHEM_LIBRARY_PATH :[file normalize [file dirname [info script]]/../views/xschem]
+append XSCHEM_LIBRARY_PATH :[file normalize [file dirname [info script]]]
+
+# NETLIST
+# The kit symbols write their lvs_format in this mode (model, L, W, nf and m only), and the top level is a
+# plain .subckt, so the netlist is the one that LVS reads and that the benches simulate.
+set netlist_type spice
+set lvs_netlist 1
