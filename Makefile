@@ -2,18 +2,22 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout rules signoff test views sweep sizing sizing-params sizing-benchmark clean
+.PHONY: all layout netlist rules signoff test views sweep sizing sizing-params sizing-benchmark clean
 
 all: signoff
 
 layout:
 	$(PYTHON) -m frontcells.layout.build --jobs $(JOBS)
 
+# block schematics, netlisted by xschem next to the library cells' SPICE
+netlist:
+	$(PYTHON) -m frontcells.netlist --output build/spice
+
 # guard rings and dummies of the built layouts
 rules:
 	$(PYTHON) -m frontcells.rules
 
-signoff: layout rules
+signoff: layout netlist rules
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test:
@@ -31,7 +35,7 @@ sizing-benchmark:
 	$(PYTHON) -m frontcells.sizing.note --benchmark
 
 # committed views, compared with the built ones by the rebuilt check
-views: layout
+views: layout netlist
 	cp build/spice/*.spice views/spice/
 	cp build/lef/*.lef views/lef/
 	cp build/xschem/*.sym views/xschem/
