@@ -83,7 +83,7 @@ def read_nodes(text, source=NODES):
 
 
 def read_show(lines, source):
-    """Devices of an ngspice 'show' listing (altshow), each a dict of its parameters; lines as (number, text)."""
+    """Devices of an ngspice 'show' listing (altshow), each a dict of its parameters; lines as (row, text)."""
     devices = {}
     current = None
     for row, line in lines:
