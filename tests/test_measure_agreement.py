@@ -62,6 +62,11 @@ def test_sizes_are_read_from_the_netlist(kit):
     assert sizes["cf_unit"] / 20.07e-15 == pytest.approx(1.0, abs=1e-3)
 
 
+def test_mult_beside_m_is_not_counted_twice(kit):
+    sizes = agreement.schematic(netlist(edited("+ m=205", "+ mult=205 m=205")), kit)
+    assert sizes["m1_w"] == pytest.approx(2050.0)
+
+
 def test_the_reset_well_on_out_is_read(kit):
     sizes = agreement.schematic(netlist(edited("XMF IN VSS OUT VDD", "XMF IN VSS OUT OUT")), kit)
     assert sizes["well"] == "out"

@@ -407,3 +407,9 @@ def test_a_part_may_end_rising_only_where_it_is_negligible(tmp_path, share, fail
             noise.evaluate(tmp_path, TPEAK, ILEAK)
     else:
         noise.evaluate(tmp_path, TPEAK, ILEAK)
+
+
+def test_main_without_a_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert noise.main([]) == 1
+    assert capsys.readouterr().err.startswith("noise: give the run folder")

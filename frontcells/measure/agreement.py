@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..sizing import csa, params, reset, spice, stack
+from ..sizing import csa, design, params, reset, spice, stack
 from . import noise
 
 SHARED = ("m1_white", "m1_flicker", "m1c", "m2", "sink", "mb", "reset", "leakage")
@@ -97,15 +97,17 @@ def number(instance, key, default=None):
 
 
 def transistor(instances, name, device):
-    """Total width (um, W times m) and length of one kit transistor."""
+    """Total width (um, W times m) and length of one kit transistor.
+
+    xschem writes mult beside m with the same value; ngspice multiplies by m alone.
+    """
     found = [item for item in instances if item.name == name]
     if len(found) != 1:
         raise AgreementError(f"{CELL} holds {len(found)} instances named {name}")
     item = found[0]
     if KIT_DEVICES.get(item.target) != device or len(item.nodes) != 4:
         raise AgreementError(f"{name} is {item.target}, not a {device}")
-    multiplier = number(item, "m", 1.0) * number(item, "mult", 1.0)
-    return number(item, "w") * multiplier, number(item, "l"), item
+    return number(item, "w") * number(item, "m", 1.0), number(item, "l"), item
 
 
 def capacitor_bank(cells, instances):
@@ -168,7 +170,7 @@ def schematic(cells, kit):
     if feedback < 1 or injection < 1 or len(bits) != 2:
         raise AgreementError(f"MiM units on IN: {feedback} to OUT, {injection} to TP and bits {bits}")
     sizes.update(cf0_units=feedback, cinj_units=injection, bit_units=bits,
-                 cf_unit=kit.mim_area * (side * 1e-6) ** 2 + kit.mim_perimeter * 4.0 * side * 1e-6)
+                 cf_unit=design.mim_capacitance(kit, side))
     return sizes
 
 
@@ -232,28 +234,23 @@ def corner_from_environment(kit, environ=os.environ):
 
 
 def front(sizes, currents):
-    return csa.Front(m1_w=sizes["m1_w"], m1_l=sizes["m1_l"], m1_id=currents["m1_id"], m1c_w=sizes["m1c_w"],
-                     m1c_l=sizes["m1c_l"], m2_w=sizes["m2_w"], m2_l=sizes["m2_l"], sink_w=sizes["sink_w"],
-                     sink_l=sizes["sink_l"], i_out=currents["i_out"], ib=currents["ib"], reset_w=sizes["reset_w"],
-                     reset_l=sizes["reset_l"], well=sizes["well"], mb_w=sizes["mb_w"], mb_l=sizes["mb_l"],
-                     mb_count=sizes["mb_count"], cf_unit=sizes["cf_unit"], cf0_units=sizes["cf0_units"],
-                     bit_units=sizes["bit_units"], cinj_units=sizes["cinj_units"])
+    return csa.Front(**sizes, **currents)
 
 
-def measured(design, corner, environment, folder):
+def measured(circuit, corner, environment, folder):
     """The reset's slope and the noise of the reset and of Mb's stack at the currents of the run."""
-    ir = csa.reset_current(design, environment)
-    slope, _ = reset.reset_slope(corner, design.reset_w, design.reset_l, design.well, design.ib, folder / "slope",
+    ir = csa.reset_current(circuit, environment)
+    slope, _ = reset.reset_slope(corner, circuit.reset_w, circuit.reset_l, circuit.well, circuit.ib, folder / "slope",
                                  environment.ileak)
-    _, reset_frequency, reset_density, _ = stack.reset_noise(corner, design.reset_w, design.reset_l, design.well,
+    _, reset_frequency, reset_density, _ = stack.reset_noise(corner, circuit.reset_w, circuit.reset_l, circuit.well,
                                                              ir, folder / "reset")
-    _, mb_frequency, mb_density = stack.stack_noise(corner, design.mb_w, design.mb_l, design.mb_count, design.ib,
+    _, mb_frequency, mb_density = stack.stack_noise(corner, circuit.mb_w, circuit.mb_l, circuit.mb_count, circuit.ib,
                                                     folder / "mb")
-    return csa.Measured(slope, (reset_frequency, reset_density), ir, (mb_frequency, mb_density), design.ib)
+    return csa.Measured(slope, (reset_frequency, reset_density), ir, (mb_frequency, mb_density), circuit.ib)
 
 
-def model_terms(design, corner, kit, environment, measurement, code):
-    result = csa.terms(design, corner, kit, environment, measurement, code)
+def model_terms(circuit, corner, kit, environment, measurement, code):
+    result = csa.terms(circuit, corner, kit, environment, measurement, code)
     terms = {name: float(result[name]) for name in csa.TERMS}
     return terms, float(result["total"])
 
@@ -288,12 +285,12 @@ def run(folder, environ=os.environ):
         currents_text = (folder / DEVICES_FILE).read_text()
     except OSError as error:
         raise AgreementError(f"{error.filename} can't be read: {error.strerror}") from None
-    design = front(schematic(cells, kit), bias(read_currents(currents_text)))
+    circuit = front(schematic(cells, kit), bias(read_currents(currents_text)))
     corner = corner_from_environment(kit, environ)
     environment = csa.Environment(cd, ileak, tpeak)
-    measurement = measured(design, corner, environment, folder / WORK)
-    model, total = model_terms(design, corner, kit, environment, measurement, simulated.code)
-    model_code, _ = csa.worst_code(design, corner, kit, environment, measurement)
+    measurement = measured(circuit, corner, environment, folder / WORK)
+    model, total = model_terms(circuit, corner, kit, environment, measurement, simulated.code)
+    model_code, _ = csa.worst_code(circuit, corner, kit, environment, measurement)
     return report(simulated, model, total, simulated.code, model_code)
 
 

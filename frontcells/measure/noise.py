@@ -353,9 +353,9 @@ def environment_value(name, environ=os.environ):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     try:
-        folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR") or "")
-        if not argv and "SIGNOFF_DIR" not in os.environ:
+        if not folder:
             raise NoiseError("give the run folder, or run under signoff with SIGNOFF_DIR set")
         results = evaluate(folder, environment_value("SIGNOFF_TPEAK"), environment_value("SIGNOFF_ILEAK"))
     except NoiseError as error:

@@ -78,6 +78,11 @@ def m1_current_max(limits=LIMITS):
     return spec_limit("supply_current", limits=limits) * 1e-6 * (1.0 - SUPPLY_MARGIN) - I_OUT - BIAS_BRANCHES
 
 
+def mim_capacitance(kit, side):
+    """Capacitance (F) of a square cap_mim_m3_1 of this side (um), from the kit's area and perimeter figures."""
+    return kit.mim_area * (side * 1e-6) ** 2 + kit.mim_perimeter * 4.0 * side * 1e-6
+
+
 def mim_unit(kit):
     """Side (um) and capacitance (F) of the smallest square MiM unit on the grid of at least CF_UNIT_TARGET.
 
@@ -85,7 +90,7 @@ def mim_unit(kit):
     """
     for step in range(100, 2000):
         side = round(step * MIM_GRID, 2)
-        value = kit.mim_area * (side * 1e-6) ** 2 + kit.mim_perimeter * 4.0 * side * 1e-6
+        value = mim_capacitance(kit, side)
         if value >= CF_UNIT_TARGET:
             return side, value
     raise ValueError(f"no MiM unit up to {2000 * MIM_GRID} um reaches {CF_UNIT_TARGET * 1e15:g} fF")
