@@ -103,10 +103,13 @@ def test_a_garbled_netlist_fails(old, new, message):
 
 def test_currents_are_read_from_the_show_table():
     currents = agreement.read_currents(show_table(OPERATING_POINT))
-    assert currents["xm1"] == pytest.approx(2.32216e-4)
-    assert currents["xmf"] == pytest.approx(4.76886e-09)
-    assert agreement.bias(currents) == {"m1_id": pytest.approx(2.32216e-4), "i_out": pytest.approx(2.55098e-05),
-                                        "ib": pytest.approx(4.86973e-09)}
+    assert currents["xm1"] / 2.32216e-4 == pytest.approx(1.0, abs=1e-6)
+    assert currents["xmf"] / 4.76886e-09 == pytest.approx(1.0, abs=1e-6)
+    values = agreement.bias(currents)
+    expected = {"m1_id": 2.32216e-4, "i_out": 2.55098e-05, "ib": 4.86973e-09}
+    assert values.keys() == expected.keys()
+    for key, value in expected.items():
+        assert values[key] / value == pytest.approx(1.0, abs=1e-6)
 
 
 def test_a_device_missing_from_the_operating_point_fails():
@@ -222,7 +225,10 @@ def test_run_compares_the_bench_with_the_sizing_code(tmp_path, monkeypatch):
     environ = dict(TT_HOT, SIGNOFF_NETLIST=str(CASE), SIGNOFF_TPEAK=str(TPEAK), SIGNOFF_ILEAK=str(ILEAK),
                    SIGNOFF_CD="2e-12")
     values = figures(agreement.run(tmp_path, environ))
-    assert calls == [(pytest.approx(4.86973e-09), "tt_hot", 2e-12, tmp_path / agreement.WORK)]
+    assert len(calls) == 1
+    ib, corner, cd, folder = calls[0]
+    assert ib / 4.86973e-09 == pytest.approx(1.0, abs=1e-6)
+    assert (corner, cd, folder) == ("tt_hot", 2e-12, tmp_path / agreement.WORK)
     assert values["ratio"] == pytest.approx(values["enc_simulated_e"] / values["enc_sizing_e"], abs=1e-3)
 
 

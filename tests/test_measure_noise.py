@@ -335,14 +335,21 @@ def test_a_noise_plot_without_device_spectra_fails(tmp_path):
 
 @pytest.mark.parametrize("grid, message", [
     (np.logspace(2, 9, 36), "step"),  # 5 a decade
+    (np.logspace(2, 9, 70), "step"),  # 9.9 a decade
     (np.delete(np.logspace(2, 9, 71), range(30, 40)), "step"),  # a decade missing
-    (np.logspace(3, 9, 61), "cover"),
-    (np.logspace(2, 8, 61), "cover"),
+    (np.logspace(math.log10(160.0), 9, 70), "cover"),  # the band starts at 159.2 Hz
+    (np.logspace(2, math.log10(1.58e8), 63), "cover"),  # and ends at 159.2 MHz
 ])
 def test_a_sparse_gapped_or_short_noise_sweep_fails(tmp_path, grid, message):
     write_run(tmp_path, lambda code: {device("xm1"): parallel_out(1e-27, grid)}, frequency=grid)
     with pytest.raises(NoiseError, match=message):
         noise.evaluate(tmp_path, TPEAK, ILEAK)
+
+
+def test_a_sweep_just_inside_the_band_passes(tmp_path):
+    grid = np.logspace(math.log10(159.0), math.log10(1.6e8), 62)
+    write_run(tmp_path, lambda code: {device("xm1"): parallel_out(1e-27, grid)}, frequency=grid)
+    assert noise.evaluate(tmp_path, TPEAK, ILEAK)
 
 
 def test_a_sparse_ac_sweep_fails(tmp_path):
@@ -377,7 +384,8 @@ def test_bench_on_a_resistor_noise_stand_in(tmp_path):
     (tmp_path / "run.sp").write_text("\n".join([deck[0], parameters, f".include {standin}"] + deck[1:]) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert result.returncode == 0 and "rror" not in result.stdout + result.stderr, result.stdout + result.stderr
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and "error" not in log.lower(), log
     results = noise.evaluate(tmp_path, TPEAK, ILEAK)
     kt = BOLTZMANN * (27.0 + 273.15)
     expected = parallel_enc(4 * kt / 1e8 + 4 * kt / 1e12 + 2 * Q * ILEAK)
