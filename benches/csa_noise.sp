@@ -20,7 +20,7 @@ XDUT vdd vss in out tp trim0 trim1 iref fc_csa
 
 .control
 op
-* drain currents by instance, for the agreement post; no probe by name, so any netlist runs
+* drain currents of every device for the agreement post, with no probe by name so that any netlist runs
 show m : id > op_devices.txt
 let high = v(vdd)
 set high = $&high

@@ -1,12 +1,11 @@
-"""Binary rawfiles laid out as ngspice 45 writes them, for the tests of the noise benches."""
-
 from pathlib import Path
 
 import numpy as np
 
 
 def write_raw(path, names, columns, plotname="Noise Spectral Density Curves"):
-    """One plot: the first column is the scale, and any complex column makes the plot complex."""
+    """A binary rawfile of one plot as ngspice 45 lays it out. The first column is the scale, and a
+    complex column makes the plot complex."""
     values = np.column_stack([np.asarray(column) for column in columns])
     complex_plot = np.iscomplexobj(values)
     header = ["Title: * test deck", "Date: Thu Jan  1 00:00:00  1970", "Command: ngspice-45",
