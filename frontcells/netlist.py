@@ -68,7 +68,7 @@ def clean(text, cell):
         raise NetlistError(f"the netlist of {cell} holds no .subckt {cell}")
 
     kept = [line for line in lines if not line.startswith("** sch_path:")]
-    absolute = [line for line in kept if "sch_path" in line or re.search(r"(^|[\s='\"])/", line)]
+    absolute = [line for line in kept if "sch_path" in line or re.search(r"(^|[\s='\"])/[\w.]", line)]
     if absolute:
         raise NetlistError(f"the netlist of {cell} names a local path: {absolute[0]}")
     return "\n".join([HEADER.format(cell=cell)] + kept) + "\n"

@@ -18,7 +18,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 KIT_PARAMETERS = {"W", "L", "NF", "M"}
 LIBRARY_CELLS = {
-    "XBN": "fc_mirror_id_nfet_w1p05_l2_1to5",
+    "XBN": "fc_mirror_id_nfet_w3p15_l2_1to5",
     "XBP": "fc_mirror_cc_pfet_w10p45_l2_2to1",
     "XBI": "fc_mirror_cc_pfet_w2_l2_6to1",
     "XCF": "fc_capbank_cf8_b1_b2_inj2",

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {BIAS MIRRORS} 0 -1520 0 0 0.6 0.6 {}
-T {IREF 5 UA IN, 25 UA ON PREF} 0 -1470 0 0 0.3 0.3 {}
+T {IREF 5 UA IN, 25 UA ON PREF, 12.5 UA TO THE SINK REFERENCE} 0 -1470 0 0 0.3 0.3 {}
 T {CASCODE AND REPLICA BIAS} 1350 -1520 0 0 0.6 0.6 {}
 T {GATE FILTERS} 0 -920 0 0 0.6 0.6 {}
 T {LONG-L PSEUDO-RESISTOR AND MOS CAPACITOR ON EVERY BIAS GATE OF THE SIGNAL PATH} 0 -870 0 0 0.3 0.3 {}
@@ -371,17 +371,25 @@ N 3420 140 3470 140 {}
 N 3470 140 3530 140 {}
 N 3570 170 3570 200 {}
 N 3570 140 3600 140 {}
+N 2670 -1140 2700 -1140 {}
+N 2670 -1170 2630 -1170 {}
+N 2630 -1170 2630 -1140 {}
+N 2670 -1290 2700 -1290 {}
+N 2920 -1290 2950 -1290 {}
+N 2920 -1140 2950 -1140 {}
+N 2920 -1170 2880 -1170 {}
+N 2880 -1170 2880 -1140 {}
 C {iopin.sym} -300 -1450 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -1400 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 20 -1320 0 0 {name=p8 lab=IREF}
-C {fc_mirror_id_nfet_w1p05_l2_1to5.sym} 200 -1300 0 0 {name=XBN}
-C {lab_pin.sym} 320 -1280 0 1 {name=l1 lab=VCN}
+C {fc_mirror_id_nfet_w3p15_l2_1to5.sym} 200 -1300 0 0 {name=XBN}
+C {lab_pin.sym} 320 -1280 0 1 {name=l1 lab=VCX}
 C {lab_pin.sym} 200 -1190 0 0 {name=l2 lab=VSS}
 C {fc_mirror_cc_pfet_w10p45_l2_2to1.sym} 600 -1300 0 0 {name=XBP}
 C {lab_pin.sym} 400 -1320 0 0 {name=l3 lab=PREF}
 C {lab_pin.sym} 600 -1410 0 0 {name=l4 lab=VDD}
 C {lab_pin.sym} 600 -1190 0 0 {name=l5 lab=VSS}
-C {lab_pin.sym} 720 -1320 0 1 {name=l6 lab=NCB}
+C {lab_pin.sym} 720 -1320 0 1 {name=l6 lab=VD5}
 C {lab_pin.sym} 720 -1280 0 1 {name=l7 lab=VCP}
 C {fc_mirror_cc_pfet_w2_l2_6to1.sym} 1050 -1300 0 0 {name=XBI}
 C {lab_pin.sym} 930 -1280 0 0 {name=l8 lab=NBI}
@@ -389,9 +397,9 @@ C {lab_pin.sym} 1050 -1410 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 1050 -1190 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 1170 -1320 0 1 {name=l11 lab=VDB}
 C {lab_pin.sym} 1170 -1280 0 1 {name=l12 lab=VCP}
-C {sky130_fd_pr/nfet_01v8.sym} 910 -1130 0 0 {name=MBIC W=1.05 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 910 -1070 0 0 {name=MBIS W=1.05 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 890 -1130 0 0 {name=l13 lab=VCN}
+C {sky130_fd_pr/nfet_01v8.sym} 910 -1130 0 0 {name=MBIC W=3.15 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 910 -1070 0 0 {name=MBIS W=3.15 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 890 -1130 0 0 {name=l13 lab=VCX}
 C {lab_pin.sym} 890 -1070 0 0 {name=l14 lab=IREF}
 C {lab_pin.sym} 960 -1130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 960 -1070 0 1 {name=l16 lab=VSS}
@@ -403,8 +411,8 @@ C {lab_pin.sym} 1380 -1190 0 0 {name=l22 lab=N1R}
 C {lab_pin.sym} 1420 -1080 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1450 -1230 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 1450 -1140 0 1 {name=l25 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1650 -1290 0 0 {name=M3D W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 -1140 0 0 {name=M3S W=0.84 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 -1290 0 0 {name=M3D W=0.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 -1140 0 0 {name=M3S W=2.52 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1670 -1350 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 1670 -1200 0 1 {name=l27 lab=VD3}
 C {lab_pin.sym} 1630 -1140 0 0 {name=l28 lab=IREF}
@@ -412,7 +420,7 @@ C {lab_pin.sym} 1670 -1080 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 1700 -1290 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1700 -1140 0 1 {name=l31 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -1290 0 0 {name=MVPD W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -1140 0 0 {name=MVPS W=0.53 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -1140 0 0 {name=MVPS W=1.58 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -1350 0 0 {name=l32 lab=VDD}
 C {lab_pin.sym} 1920 -1200 0 1 {name=l33 lab=VCP}
 C {lab_pin.sym} 1880 -1140 0 0 {name=l34 lab=IREF}
@@ -420,7 +428,7 @@ C {lab_pin.sym} 1920 -1080 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 1950 -1290 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 1950 -1140 0 1 {name=l37 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2150 -1290 0 0 {name=MVNS W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2150 -1140 0 0 {name=MVND W=0.55 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 -1140 0 0 {name=MVND W=0.55 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2170 -1350 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 2130 -1290 0 0 {name=l39 lab=VCP}
 C {lab_pin.sym} 2170 -1200 0 1 {name=l40 lab=VCN}
@@ -440,7 +448,7 @@ C {lab_pin.sym} 120 -810 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 80 -750 0 0 {name=l62 lab=PREF}
 C {lab_pin.sym} 150 -750 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 150 -660 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 120 -580 0 0 {name=l65 lab=IREF}
+C {lab_pin.sym} 120 -580 0 0 {name=l65 lab=VD5}
 C {lab_pin.sym} 300 -690 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 300 -630 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 360 -740 0 1 {name=l68 lab=VB5}
@@ -520,9 +528,9 @@ C {opin.sym} 760 10 0 0 {name=p4 lab=OUT}
 C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=M1 W=10 L=0.15 nf=1 mult=205 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1C W=10 L=0.15 nf=1 mult=17 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=M2 W=10.45 L=2 nf=1 mult=20 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -50 0 0 {name=M3 W=10 L=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 600 70 0 0 {name=M4 W=1.05 L=0.5 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 600 190 0 0 {name=M5 W=1.05 L=2 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -50 0 0 {name=M3 W=10 L=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 70 0 0 {name=M4 W=1.31 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 190 0 0 {name=M5 W=1.31 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -210 0 0 {name=l161 lab=VDD}
 C {lab_pin.sym} 280 -150 0 0 {name=l162 lab=VB2}
 C {lab_pin.sym} 350 -150 0 1 {name=l163 lab=VDD}
@@ -579,8 +587,8 @@ C {lab_pin.sym} 2370 90 0 0 {name=l215 lab=VSS}
 C {ipin.sym} 2770 -140 0 0 {name=p6 lab=TRIM0}
 C {sky130_fd_pr/pfet_01v8.sym} 2850 -180 0 0 {name=MIP0 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2850 -100 0 0 {name=MIN0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -140 0 0 {name=MSN0 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 -140 2 0 {name=MSP0 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -140 0 0 {name=MSN0 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -140 2 0 {name=MSP0 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3550 -140 0 0 {name=MST0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2870 -240 0 0 {name=l221 lab=VDD}
 C {lab_pin.sym} 2900 -180 0 1 {name=l222 lab=VDD}
@@ -598,8 +606,8 @@ C {lab_pin.sym} 3600 -140 0 1 {name=l233 lab=VSS}
 C {ipin.sym} 2770 140 0 0 {name=p7 lab=TRIM1}
 C {sky130_fd_pr/pfet_01v8.sym} 2850 100 0 0 {name=MIP1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2850 180 0 0 {name=MIN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 140 0 0 {name=MSN1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 140 2 0 {name=MSP1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 140 0 0 {name=MSN1 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 140 2 0 {name=MSP1 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3550 140 0 0 {name=MST1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2870 40 0 0 {name=l241 lab=VDD}
 C {lab_pin.sym} 2900 100 0 1 {name=l242 lab=VDD}
@@ -614,7 +622,25 @@ C {lab_pin.sym} 3120 200 0 0 {name=l250 lab=OUT}
 C {lab_pin.sym} 3470 140 0 0 {name=l251 lab=TB1}
 C {lab_pin.sym} 3570 200 0 0 {name=l252 lab=VSS}
 C {lab_pin.sym} 3600 140 0 1 {name=l253 lab=VSS}
-C {code_shown.sym} 2200 400 0 0 {name=LIBRARY only_toplevel=true place=header value=".include fc_mirror_id_nfet_w1p05_l2_1to5.spice
+C {code_shown.sym} 2200 400 0 0 {name=LIBRARY only_toplevel=true place=header value=".include fc_mirror_id_nfet_w3p15_l2_1to5.spice
 .include fc_mirror_cc_pfet_w10p45_l2_2to1.spice
 .include fc_mirror_cc_pfet_w2_l2_6to1.spice
 .include fc_capbank_cf8_b1_b2_inj2.spice"}
+C {sky130_fd_pr/nfet_01v8.sym} 2650 -1140 0 0 {name=MD5 W=1.31 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2670 -1170 0 1 {name=lmd5d lab=VD5}
+C {lab_pin.sym} 2670 -1110 0 0 {name=lmd5s lab=VSS}
+C {lab_pin.sym} 2700 -1140 0 1 {name=lmd5b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2650 -1290 0 0 {name=MPC W=2.61 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2670 -1260 0 1 {name=lmpcd lab=NCB}
+C {lab_pin.sym} 2670 -1320 0 0 {name=lmpcs lab=VDD}
+C {lab_pin.sym} 2700 -1290 0 1 {name=lmpcb lab=VDD}
+C {lab_pin.sym} 2630 -1290 0 0 {name=lmpcg lab=PREF}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -1290 0 0 {name=MVXS W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 -1260 0 1 {name=lmvxsd lab=VCX}
+C {lab_pin.sym} 2920 -1320 0 0 {name=lmvxss lab=VDD}
+C {lab_pin.sym} 2950 -1290 0 1 {name=lmvxsb lab=VDD}
+C {lab_pin.sym} 2880 -1290 0 0 {name=lmvxsg lab=VCP}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -1140 0 0 {name=MVXD W=0.55 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 -1170 0 1 {name=lmvxdd lab=VCX}
+C {lab_pin.sym} 2920 -1110 0 0 {name=lmvxds lab=VSS}
+C {lab_pin.sym} 2950 -1140 0 1 {name=lmvxdb lab=VSS}

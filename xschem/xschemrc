@@ -11,7 +11,7 @@ append XSCHEM_LIBRARY_PATH :[file normalize [file dirname [info script]]/../view
 append XSCHEM_LIBRARY_PATH :[file normalize [file dirname [info script]]]
 
 # NETLIST
-# The kit symbols write their lvs_format in this mode (model, L, W, nf and m only), and the top level is a
-# plain .subckt, so the netlist is the one that LVS reads and that the benches simulate.
+# The kit symbols write their full format: junction areas from the finger geometry, and mult beside m so
+# that a mismatch sample scales with the device area. The top-level .subckt lines stay commented.
 set netlist_type spice
-set lvs_netlist 1
+set lvs_netlist 0
