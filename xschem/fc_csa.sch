@@ -644,3 +644,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2900 -1140 0 0 {name=MVXD W=0.55 L=6 nf=1 mult=1 
 C {lab_pin.sym} 2920 -1170 0 1 {name=lmvxdd lab=VCX}
 C {lab_pin.sym} 2920 -1110 0 0 {name=lmvxds lab=VSS}
 C {lab_pin.sym} 2950 -1140 0 1 {name=lmvxdb lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 100 0 0 {name=CC model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 70 0 1 {name=lccc0 lab=OUT}
+C {lab_pin.sym} 840 130 0 0 {name=lccc1 lab=VSS}
+T {CC SETS THE PHASE MARGIN WITH A LIGHT LOAD ON OUT} 700 170 0 0 0.3 0.3 {}

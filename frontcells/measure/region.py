@@ -30,6 +30,7 @@ LEFT_OUT = {
     "reset": re.compile(RESET),
     "gate-filter pseudo-resistor": re.compile(r"xmg[0-9a-z]p\d+"),
     "gate-filter MOS capacitor": re.compile(r"xmg[0-9a-z]c"),
+    "gate-filter bias source, which sets only the pseudo-resistor's gate drive": re.compile(r"xmg[0-9a-z]i"),
     "bank switch or plate tie": re.compile(r"xms[npt]\d+"),
     "bank-bit inverter": re.compile(r"xmi[np]\d+"),
     "mirror dummy": re.compile(r"(\w+\.)*xm[uc]d\d+"),
