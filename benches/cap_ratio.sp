@@ -21,10 +21,19 @@ V2_B1 b12 0 DC 0 AC 0
 V2_B2 b22 0 DC 0 AC 0
 X2 top2 b02 b12 b22 vss vss fc_capbank_b1_b2_b4
 
+* CSA ARRAY
+V3_TOP top3 0 DC 0 AC 0
+V3_CF0 cf03 0 DC 0 AC 0
+V3_B0 b03 0 DC 0 AC 0
+V3_B1 b13 0 DC 0 AC 0
+V3_INJ inj3 0 DC 0 AC 0
+X3 top3 cf03 b03 b13 inj3 vss vss fc_capbank_cf8_b1_b2_inj2
+
 .control
 * ARRAYS: index, cell, then each group with its designed units in port order
 echo "array 1 fc_capbank_cf4_b1_b2_inj1 CF0 4 B0 1 B1 2 INJ 1" > cap_table.txt
 echo "array 2 fc_capbank_b1_b2_b4 B0 1 B1 2 B2 4" >> cap_table.txt
+echo "array 3 fc_capbank_cf8_b1_b2_inj2 CF0 8 B0 1 B1 2 INJ 2" >> cap_table.txt
 
 * FRONT-END ARRAY
 foreach drive v1_top v1_cf0 v1_b0 v1_b1 v1_inj
@@ -42,6 +51,17 @@ foreach drive v2_top v2_b0 v2_b1 v2_b2
   alter $drive acmag = 1
   ac lin 1 1meg 1meg
   foreach sense v2_top v2_b0 v2_b1 v2_b2
+    let farads = mag(i($sense)) / (2 * pi * 1e6)
+    echo "$drive $sense $&farads" >> cap_table.txt
+  end
+  alter $drive acmag = 0
+end
+
+* CSA ARRAY
+foreach drive v3_top v3_cf0 v3_b0 v3_b1 v3_inj
+  alter $drive acmag = 1
+  ac lin 1 1meg 1meg
+  foreach sense v3_top v3_cf0 v3_b0 v3_b1 v3_inj
     let farads = mag(i($sense)) / (2 * pi * 1e6)
     echo "$drive $sense $&farads" >> cap_table.txt
   end
