@@ -24,7 +24,7 @@ LIBRARY = ROOT / "frontcells/layout/library.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 KIT_SPICE = PDK / "libs.tech/ngspice"
 KIT_LIB = PDK / "libs.tech/combined/sky130.lib.spice"
-KIT_CAPS = KIT_SPICE / "r+c/res_typical__cap_typical__lin.spice"
+KIT_CAPS = PDK / "libs.tech/combined/continuous/parameters_cap_nom.spice"
 # the files of the tt section that the MiM model needs, which ngspice reads in a second and not in 14
 MIM_MODELS = [".param mc_mm_switch=0 mc_pr_switch=0"] + [
     f'.include "{KIT_SPICE / name}"' for name in (
@@ -39,6 +39,8 @@ ALL_CELLS = CELLS + SWEEP
 cell_ids = [cell.name for cell in ALL_CELLS]
 FRONT_END = "fc_capbank_cf4_b1_b2_inj1"
 BINARY = "fc_capbank_b1_b2_b4"
+CSA = "fc_capbank_cf8_b1_b2_inj2"
+BENCH_ARRAYS = [FRONT_END, BINARY, CSA]  # in the order of the bench
 
 
 def cell_named(name):
@@ -58,11 +60,18 @@ def views(params):
 
 
 def test_library_cases_are_there():
-    assert {FRONT_END, BINARY} <= {cell.name for cell in CELLS}
+    assert set(BENCH_ARRAYS) <= {cell.name for cell in CELLS}
     front_end = cell_named(FRONT_END)
     assert front_end.groups == (("CF0", 4), ("B0", 1), ("B1", 2), ("INJ", 1))
     assert (front_end.unit_w, front_end.unit_l) == (4.3, 4.3)
     assert cell_named(BINARY).groups == (("B0", 1), ("B1", 2), ("B2", 4))
+    csa = cell_named(CSA)
+    assert csa.groups == (("CF0", 8), ("B0", 1), ("B1", 2), ("INJ", 2))
+    assert (csa.unit_w, csa.unit_l, csa.columns) == (3.02, 3.02, 4)
+
+
+def test_bench_holds_every_library_array():
+    assert sorted(BENCH_ARRAYS) == sorted(cell.name for cell in CELLS)
 
 
 # TCL AGAINST SPICE
@@ -194,6 +203,13 @@ def test_front_end_centroids():
     assert offsets["CF0"] == 0 and offsets["B1"] == 0
     assert offsets["B0"] == pytest.approx(math.sqrt(0.5))
     assert offsets["INJ"] == pytest.approx(math.sqrt(0.5))
+
+
+# A 4 by 4 core has no centre site, so the lone B0 unit sits half a pitch off in x and y.
+def test_csa_centroids():
+    offsets = centroid_offsets(cell_named(CSA))
+    assert offsets["CF0"] == offsets["B1"] == offsets["INJ"] == 0
+    assert offsets["B0"] == pytest.approx(math.sqrt(0.5))
 
 
 def test_binary_centroids_on_centre():
@@ -518,7 +534,8 @@ def test_build_writes_gds_lef_with_ports(tmp_path):
 # HAND CALCULATION
 
 def kit_parameter(name):
-    match = re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", KIT_CAPS.read_text())
+    """Nominal value of a capacitor parameter of the combined library, which signoff loads."""
+    match = re.search(rf"^\.param {name} = \{{([0-9.eE+-]+)\+corner_factor\*", KIT_CAPS.read_text(), re.M)
     assert match, f"{name} is not in {KIT_CAPS}"
     return float(match.group(1))
 
@@ -533,18 +550,21 @@ def ngspice(deck, folder, check=True):
     return result
 
 
-def test_unit_capacitance_by_hand_and_by_ngspice(tmp_path):
-    params = cell_named(FRONT_END)
-    area, perimeter = kit_parameter("camimc"), kit_parameter("cpmimc")
-    assert (area, perimeter) == (2.0e-15, 0.19e-15)
-    by_hand = area * params.unit_w * params.unit_l + perimeter * 2 * (params.unit_w + params.unit_l)
-    assert by_hand == pytest.approx(40.2e-15, rel=2e-3)
+# The combined library models a unit as its area, each side grown by sw_cap_mim_dw, times sw_cap_mim_ca.
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name, expected", [(FRONT_END, 39.61e-15), (CSA, 20.10e-15)])
+def test_unit_capacitance_by_hand_and_by_ngspice(tmp_path, name, expected):
+    params = cell_named(name)
+    area, growth = kit_parameter("sw_cap_mim_ca"), kit_parameter("sw_cap_mim_dw") * 1e6
+    assert (area, growth) == (2e-15, 0.15)
+    by_hand = area * (params.unit_w + growth) * (params.unit_l + growth)
+    assert by_hand / expected == pytest.approx(1, abs=1e-3)
 
     (tmp_path / "cell.spice").write_text(capbank.spice(params))
     nodes = {"TOP": "top", "B0": "b0"}
     pins = " ".join(nodes.get(net, "0") for net in capbank.ports(params))
     deck = "\n".join([
-        "* one-unit group of the front-end array, schematic",
+        "* one-unit group of an array, schematic",
         f'.lib "{KIT_LIB}" tt',
         ".include cell.spice",
         "VTOP top 0 DC 0 AC 1",
@@ -558,7 +578,7 @@ def test_unit_capacitance_by_hand_and_by_ngspice(tmp_path):
         ".end",
     ]) + "\n"
     simulated = float(re.search(r"c_unit = (\S+)", ngspice(deck, tmp_path).stdout).group(1))
-    assert simulated == pytest.approx(by_hand, rel=0.02)
+    assert simulated / by_hand == pytest.approx(1, abs=1e-3)
 
 
 # BENCH
@@ -590,8 +610,9 @@ def bench(cells_text, folder):
     figures = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
         figures.setdefault(name, []).append(float(value))
-    assert {name: len(values) for name, values in figures.items()} == {"ratio_err_pct": 2, "coupling_pct": 2,
-                                                                      "unit_ff": 2}
+    count = len(BENCH_ARRAYS)
+    assert {name: len(values) for name, values in figures.items()} == {"ratio_err_pct": count, "coupling_pct": count,
+                                                                      "unit_ff": count}
     return figures, cap_ratio.read_table((folder / "cap_table.txt").read_text())
 
 
@@ -611,25 +632,33 @@ def skewed_spice(params, widths):
     return "\n".join(lines) + "\n"
 
 
+def schematics():
+    return "".join(capbank.spice(cell_named(name)) for name in BENCH_ARRAYS)
+
+
+@pytest.mark.ngspice
 def test_bench_reads_zero_error_on_schematic(tmp_path):
-    figures, _ = bench(capbank.spice(cell_named(FRONT_END)) + capbank.spice(cell_named(BINARY)), tmp_path)
-    assert figures["ratio_err_pct"] == pytest.approx([0, 0], abs=2e-4)
-    assert figures["coupling_pct"] == [0, 0]
-    assert figures["unit_ff"] == pytest.approx([39.8, 39.8], rel=0.01)
+    figures, _ = bench(schematics(), tmp_path)
+    assert figures["ratio_err_pct"] == pytest.approx([0, 0, 0], abs=2e-4)
+    assert figures["coupling_pct"] == [0, 0, 0]
+    assert figures["unit_ff"] == pytest.approx([39.8, 39.8, 20.2], rel=0.01)
 
 
-# B0 is the smallest group of both arrays, the first of two in the front-end array. The widened
-# group ends up worst and the other second, in the first, the last and a middle group.
+# B0 is the smallest group of every array, the first of two in the front-end arrays. The widened
+# group ends up worst and the other second, in the first, the last and a middle group. The CSA
+# array takes the skews of the other front-end array.
+@pytest.mark.ngspice
 @pytest.mark.parametrize("front_skew, front_worst, binary_skew, binary_worst", [
     ({"CF0": 1.03, "INJ": 1.01}, "CF0", {"B1": 1.03, "B2": 1.01}, "B1"),
     ({"INJ": 1.03, "CF0": 1.01}, "INJ", {"B2": 1.03, "B1": 1.01}, "B2"),
     ({"B1": 0.97, "CF0": 1.01}, "B1", {"B1": 0.97, "B2": 1.01}, "B1"),
 ], ids=["first group", "last group", "narrow middle group"])
 def test_bench_prints_worst_group_of_each_array(tmp_path, front_skew, front_worst, binary_skew, binary_worst):
-    front_end, binary = cell_named(FRONT_END), cell_named(BINARY)
-    figures, table = bench(skewed_spice(front_end, front_skew) + skewed_spice(binary, binary_skew), tmp_path)
+    front_end, binary, csa = cell_named(FRONT_END), cell_named(BINARY), cell_named(CSA)
+    figures, table = bench(skewed_spice(front_end, front_skew) + skewed_spice(binary, binary_skew)
+                           + skewed_spice(csa, front_skew), tmp_path)
 
-    for index, (params, worst) in enumerate(((front_end, front_worst), (binary, binary_worst))):
+    for index, (params, worst) in enumerate(((front_end, front_worst), (binary, binary_worst), (csa, front_worst))):
         caps = top_capacitances(table, params.name)
         unit = caps["B0"]
         errors = {net: abs(caps[net] / (units * unit) - 1) * 100 for net, units in params.groups}
@@ -656,27 +685,36 @@ def with_capacitor(netlist, name, first, second, farads):
     return netlist.replace(".ends", f"{name} {first} {second} {farads!r}\n.ends")
 
 
+def extracted_arrays(extracted, **changed):
+    return "".join(changed.get(name, extracted[name]) for name in BENCH_ARRAYS)
+
+
+# The extraction adds about 2 fF of wiring between TOP and the bottom plate of a 4.3 um unit and
+# about 1.2 fF to a 3.02 um unit.
+@pytest.mark.ngspice
 def test_bench_on_extracted_arrays(tmp_path, extracted):
-    figures, table = bench(extracted[FRONT_END] + extracted[BINARY], tmp_path)
+    figures, table = bench(extracted_arrays(extracted), tmp_path)
     assert max(figures["ratio_err_pct"]) < 0.1
     assert max(figures["coupling_pct"]) < 1
+    units = {FRONT_END: 41.8e-15, BINARY: 41.8e-15, CSA: 21.3e-15}
     for params in CELLS:
         caps = top_capacitances(table, params.name)
-        assert caps["B0"] == pytest.approx(41.8e-15, rel=0.02)
+        assert caps["B0"] / units[params.name] == pytest.approx(1, abs=0.02)
 
 
 # 3 fF from TOP to CF0 is 1.79% of four B0 units, which the bench judges CF0 against.
+@pytest.mark.ngspice
 def test_ratio_catches_3ff_on_the_largest_group(tmp_path, extracted):
     front_end = with_capacitor(extracted[FRONT_END], "Cextra", "TOP", "CF0", 3e-15)
-    clean, _ = bench(extracted[FRONT_END] + extracted[BINARY], tmp_path / "clean")
-    figures, table = bench(front_end + extracted[BINARY], tmp_path / "skewed")
+    clean, _ = bench(extracted_arrays(extracted), tmp_path / "clean")
+    figures, table = bench(extracted_arrays(extracted, **{FRONT_END: front_end}), tmp_path / "skewed")
 
     caps = top_capacitances(table, FRONT_END)
     expected = (caps["CF0"] / (4 * caps["B0"]) - 1) * 100
     assert expected == pytest.approx(1.79, abs=0.03)
     assert figures["ratio_err_pct"][0] == pytest.approx(expected, abs=1e-3)
     assert figures["ratio_err_pct"][0] > 1
-    assert figures["ratio_err_pct"][1] == clean["ratio_err_pct"][1]
+    assert figures["ratio_err_pct"][1:] == clean["ratio_err_pct"][1:]
 
 
 def tech_value(rule):
@@ -690,6 +728,7 @@ def tech_value(rule):
 # A metal2 plate under the bottom plate of one kit unit. Its capacitance to the bottom plate is the
 # overlap area and the fringe of its edges, from the kit's coefficients; that value placed between two
 # groups of the binary array must come back as the bench's coupling figure.
+@pytest.mark.ngspice
 def test_coupling_by_hand(tmp_path, extracted):
     unit = capbank.Unit(10000, 10000)
     side = 8000
@@ -715,16 +754,17 @@ def test_coupling_by_hand(tmp_path, extracted):
     assert extracted_farads == pytest.approx(by_hand, rel=0.1)
 
     binary = with_capacitor(extracted[BINARY], "Cprobe", "B1", "B2", by_hand)
-    figures, _ = bench(extracted[FRONT_END] + binary, tmp_path / "bench")
+    figures, _ = bench(extracted_arrays(extracted, **{BINARY: binary}), tmp_path / "bench")
     assert figures["coupling_pct"][1] == pytest.approx(100 * by_hand / (figures["unit_ff"][1] * 1e-15), abs=1e-3)
     assert figures["coupling_pct"][1] == pytest.approx(16.6, abs=0.5)
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("change", ["missing", "truncated", "garbled", "empty"])
 def test_bench_fails_on_a_broken_netlist(tmp_path, change):
-    front_end, binary = capbank.spice(cell_named(FRONT_END)), capbank.spice(cell_named(BINARY))
-    cells = {"missing": front_end, "truncated": front_end + binary[:len(binary) // 2],
-             "garbled": front_end + "X9 this is not spice\n" + binary, "empty": ""}[change]
+    front_end, binary, csa = (capbank.spice(cell_named(name)) for name in BENCH_ARRAYS)
+    cells = {"missing": front_end + csa, "truncated": front_end + csa + binary[:len(binary) // 2],
+             "garbled": front_end + "X9 this is not spice\n" + binary + csa, "empty": ""}[change]
     result = ngspice(bench_deck(cells), tmp_path, check=False)
     assert result.returncode != 0
     table = tmp_path / "cap_table.txt"

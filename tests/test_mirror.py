@@ -250,13 +250,17 @@ def drawn_ratio(params):
     return strength["XO"] / strength["XR"]
 
 
+# The bias mirrors of the CSA run at their unit currents there. The N:1 mirrors must come out at 1/N.
+@pytest.mark.ngspice
 @pytest.mark.parametrize("name, current", [
     ("fc_mirror_cc_nfet_w2_l2_1to4", 5e-6), ("fc_mirror_cc_pfet_w2_l2_1to10", 2e-6),
+    ("fc_mirror_id_nfet_w1p05_l2_1to5", 5e-6), ("fc_mirror_cc_pfet_w10p45_l2_2to1", 12.5e-6),
+    ("fc_mirror_cc_pfet_w2_l2_6to1", 5e-6 / 6),
 ])
 def test_simulated_ratio_matches_drawn(tmp_path, name, current):
     params = next(cell for cell in LIBRARY if cell.name == name)
     assert drawn_ratio(params) == pytest.approx(params.gain, rel=1e-9)
-    assert ngspice_ratio(params, tmp_path, current) == pytest.approx(drawn_ratio(params), rel=0.02)
+    assert ngspice_ratio(params, tmp_path, current) / drawn_ratio(params) == pytest.approx(1, abs=0.02)
 
 
 def test_drawn_ratio_of_inverse_mirror():
