@@ -13,10 +13,31 @@ The library holds differential pairs, cascoded current mirrors and MiM capacitor
 | fc_mirror_cc_pfet_w2_l2_1to10 | cascoded mirror 1:10 | pfet_01v8 | common-centroid, in an n-well with an N-tap ring | unit W 2, L 2; cascode W 2, L 0.5 |
 | fc_mirror_cc_nfet_w2_l2_1to4 | cascoded mirror 1:4 | nfet_01v8 | common-centroid | unit W 2, L 2; cascode W 2, L 0.5 |
 | fc_mirror_id_nfet_w2_l2_1to1 | cascoded mirror 1:1 | nfet_01v8 | interdigitated | unit W 2, L 2; cascode W 2, L 0.5 |
+| fc_mirror_id_nfet_w1p05_l2_1to5 | cascoded mirror 1:5 | nfet_01v8 | interdigitated | unit W 1.05, L 2; cascode W 1.05, L 0.5 |
+| fc_mirror_cc_pfet_w10p45_l2_2to1 | cascoded mirror 2:1 | pfet_01v8 | common-centroid, in an n-well with an N-tap ring | unit W 10.45, L 2; cascode W 10.45, L 0.5 |
+| fc_mirror_cc_pfet_w2_l2_6to1 | cascoded mirror 6:1 | pfet_01v8 | common-centroid, in an n-well with an N-tap ring | unit W 2, L 2; cascode W 2, L 0.5 |
 | fc_capbank_cf4_b1_b2_inj1 | MiM array for the front end | cap_mim_m3_1 | CF0 4 units, B0 1, B1 2, INJ 1, one ring of dummy units | unit 4.3 x 4.3 |
 | fc_capbank_b1_b2_b4 | binary MiM array | cap_mim_m3_1 | B0 1 unit, B1 2, B2 4, one ring of dummy units | unit 4.3 x 4.3 |
+| fc_capbank_cf8_b1_b2_inj2 | MiM array of the CSA | cap_mim_m3_1 | CF0 8 units, B0 1, B1 2, INJ 2, one ring of dummy units | unit 3.02 x 3.02 |
 
-A pair has the ports DA, DB (drains), GA, GB (gates), S (common source) and the ring nets. A mirror has IN, OUT, G (unit gates), VC (cascode gates) and the ring nets. An array has TOP (every top plate), one port for the bottom plates of each group, DUM (the dummy units) and VSS. An nfet cell sits in a P-tap ring on VSS, which is also the body of its devices. A pfet cell sits in an N-tap ring on VDD (its body) inside a P-tap ring on VSS. Dummy transistors have gate, source and drain on the body net. Where the ring alone would leave a diffusion beyond Magic's latch-up distance from a tap, every gap between two fingers takes a tap column. Device lengths stop at 20.2 um, the longest that the simulated models bin. The parameters of the library are in `frontcells/layout/library.toml`, and the primitives note in `doc/` describes the generators and gives their figures.
+The 1:5, 2:1 and 6:1 mirrors are the bias mirrors of the charge-sensitive amplifier, and fc_capbank_cf8_b1_b2_inj2 holds its feedback and injection capacitors (TOP on IN, CF0 on OUT, B0 and B1 on the bank switches, INJ on the test-pulse pin, DUM on VSS). The CSA is sized with these cells, so their parameters change only together with the sizing.
+
+| port | direction | function |
+|---|---|---|
+| DA, DB | inout | pair drains |
+| GA, GB | input | pair gates |
+| S | inout | common source of a pair |
+| IN | input | mirror input, the drains of the input-side cascodes |
+| OUT | output | mirror output, the drains of the output-side cascodes |
+| G | input | gates of the mirror units, not tied to IN inside the cell |
+| VC | input | gates of the mirror cascodes |
+| TOP | inout | every top plate of an array |
+| CF0, B0, B1, B2, INJ | inout | bottom plates of one group of an array |
+| DUM | inout | the dummy units of an array |
+| VDD | supply | N-tap ring, n-well and body of a pfet cell (pfet cells only) |
+| VSS | supply | P-tap ring and substrate, body of an nfet cell |
+
+An nfet cell sits in a P-tap ring on VSS, which is also the body of its devices. A pfet cell sits in an N-tap ring on VDD (its body) inside a P-tap ring on VSS. Dummy transistors have gate, source and drain on the body net. Where the ring alone would leave a diffusion beyond Magic's latch-up distance from a tap, every gap between two fingers takes a tap column. Device lengths stop at 20.2 um, the longest that the simulated models bin. The parameters of the library are in `frontcells/layout/library.toml`, and the primitives note in `doc/` describes the generators and gives their figures.
 
 ## Input-device sizing
 

@@ -94,25 +94,28 @@ G is not tied to IN inside the cell, so the user can connect it directly or thro
 
 ### Ratio
 
-The mirror testbench (`benches/mirror_ratio.sp`) runs each mirror with G on IN and VC 0.3 V from G toward the far rail. It first sweeps OUT over the supply and finds the edge of the output range, where the output current leaves a 1% band of its value at half the supply. OUT is then held in the middle of the range, and the ratio error is the output over the input current against N. The unit current is 5 uA for the nfet mirrors and 2 uA for the pfet mirror, which puts the W 2 um, L 2 um units in moderate inversion.
+The mirror testbench (`benches/mirror_ratio.sp`) runs each mirror with G on IN and VC 0.3 V from G toward the far rail. Every OUT hangs from one swept node through its own 0 V source. One DC sweep of that node over the supply finds the edge of each output range, where the output current leaves a 1% band of its value at half the supply. Each OUT is then held in the middle of its range, and the ratio error is the output over the input current against the drawn ratio. The unit current is 5 uA for the W 2 um nfet mirrors and 2 uA for the 1:10 pfet mirror, which puts their units in moderate inversion. The bias mirrors of the CSA run at their unit currents there: 5 uA for the 1:5 mirror, 12.5 uA for the 2:1 mirror and 0.83 uA for the 6:1 mirror. With a sweep of its own for each mirror, the six mirrors took about 40 s a run on the extracted netlists and 16 minutes for the ten corners and 40 samples at two runs at a time. The shared sweep takes about 9 s a run and gives the same figures.
 
-The figures below come from `signoff sim signoff/primitives.toml mirror` in the CI clone of commit c364cb2, on the extracted netlists with wire resistance. The ratio error is the worst over the ten corners, and the output edge is the least favourable corner (ss_hot for the nfet floor and for the pfet top).
+The figures below come from `signoff run signoff/primitives.toml -j 2` at commit adc6d46, on the extracted netlists with wire resistance. The ratio error is the worst over the ten corners, and the output edge is that of the least favourable corner.
 
-| cell | ratio error, worst corner (%) | output range at the worst corner (V) | mismatch sigma at tt_cold (%) |
-|---|---|---|---|
-| fc_mirror_cc_pfet_w2_l2_1to10 | 0.0069 (sf_cold) | 0 to 1.424 | 2.05 |
-| fc_mirror_cc_nfet_w2_l2_1to4 | 0.071 (sf_hot) | 0.348 to 1.8 | 2.15 |
-| fc_mirror_id_nfet_w2_l2_1to1 | 0.070 (sf_hot) | 0.348 to 1.8 | 2.65 |
+| cell | ratio error, worst corner (%) | output range at the worst corner (V) | mismatch sigma at tt_cold (%) | mean and 3 sigma (%) |
+|---|---|---|---|---|
+| fc_mirror_cc_pfet_w2_l2_1to10 | 0.0069 (sf_cold) | 0 to 1.424 (ss_hot) | 2.05 | 6.48 |
+| fc_mirror_cc_nfet_w2_l2_1to4 | 0.071 (sf_hot) | 0.348 to 1.8 (ss_hot) | 2.15 | 6.55 |
+| fc_mirror_id_nfet_w2_l2_1to1 | 0.070 (sf_hot) | 0.348 to 1.8 (ss_hot) | 2.65 | −8.34 |
+| fc_mirror_id_nfet_w1p05_l2_1to5 | 0.115 (sf_hot) | 0.455 to 1.8 (ss_hot) | 2.17 | −7.06 |
+| fc_mirror_cc_pfet_w10p45_l2_2to1 | 0.017 (ss_cold) | 0 to 1.407 (ss_hot) | 1.22 | −3.66 |
+| fc_mirror_cc_pfet_w2_l2_6to1 | 0.0085 (sf_cold) | 0 to 1.510 (fs_hot) | 4.05 | −12.49 |
 
-Our own rows mirror_out_top_pfet_1to10 and mirror_out_floor_nfet_* hold the edge of the output range within 0.4 V of the far rail (at least 1.4 V for the pfet top, at most 0.4 V for the nfet floor).
+Our own rows hold the edge of the output range within 0.4 V of the far rail, at least 1.4 V for the top of every pfet mirror and at most 0.4 V for the floor of the W 2 um nfet mirrors. The 2:1 mirror keeps 7 mV over its row at ss_hot. The units of the 1:5 mirror are about half as wide at the same current, so their drains sit higher under the same cascode bias and the floor reaches 0.434 to 0.455 V at the five hot corners. This mirror is the output sink of the CSA, and OUT stays at 0.5 V or more there (design review, G2). Its binding row mirror_out_floor_nfet_1to5 is therefore at most 0.5 V, and the stretch row mirror_out_floor_nfet_1to5_library prints it against the 0.4 V of the other mirrors and misses.
 
-Without mismatch the units are identical and the cascodes hold the two drains within millivolts, so the systematic error stays below 0.1% against the 2% of the mirror_ratio row. Mismatch dominates. The sigma column is the standard deviation of the signed ratio error over the 40 fixed-seed samples at tt_cold, and three sigma is 6 to 8%. Our own stretch rows (mirror_ratio_3sigma_*) print mean and three sigma against the same 2%, and miss. Units of W 2 um and L 2 um would need about ten times their area to hold 2% at three sigma. The bias mirrors of the front end do not need that accuracy, so the library keeps the sizes of the plan.
+Without mismatch the units are identical and the cascodes hold the two drains within millivolts, so the systematic error stays at 0.12% or less against the 2% of the mirror_ratio row. Mismatch dominates. The sigma column is the standard deviation of the signed ratio error over the 40 fixed-seed samples at tt_cold, and the last column is the figure of our own stretch rows (mirror_ratio_3sigma_*), the mean plus three sigma in the direction of the mean. Every mirror misses the 2% of those rows. Units of W 2 um and L 2 um would need about ten times their area to hold 2% at three sigma. The 6:1 mirror has the largest spread, because its output is one unit at 0.83 uA in weak inversion, where a threshold offset moves the current most. The 2:1 mirror, with units of about 21 um2, has the smallest. The bias mirrors of the front end do not need 2%, so the library keeps the sizes of the plan.
 
 ## MiM arrays
 
-An array holds unit capacitors of cap_mim_m3_1, each drawn by the PDK's generator (`sky130::sky130_fd_pr__cap_mim_m3_1_draw`, nx 1 and ny 1) into a cell of its own and placed on one grid, every unit in the same orientation. The active units form a core of a given number of columns, and one or two rings of dummy units surround it. Core sites left over also take dummy units. The gaps leave room for a fence of the dummy net, 1.94 um between columns and 2.68 um between rows, because Magic's rule capm.11 keeps unrelated metal3 1.34 um from a capacitor. The pitch of the 4.3 um unit of the library is 8.10 um.
+An array holds unit capacitors of cap_mim_m3_1, each drawn by the PDK's generator (`sky130::sky130_fd_pr__cap_mim_m3_1_draw`, nx 1 and ny 1) into a cell of its own and placed on one grid, every unit in the same orientation. The active units form a core of a given number of columns, and one or two rings of dummy units surround it. Core sites left over also take dummy units. The gaps leave room for a fence of the dummy net, 1.94 um between columns and 2.68 um between rows, because Magic's rule capm.11 keeps unrelated metal3 1.34 um from a capacitor. The pitch is 8.10 um for the 4.3 um unit and 6.82 um for the 3.02 um unit of the CSA array.
 
-Sites are given out in pairs that lie symmetric about the centre of the core, so the centroid of every group with an even unit count sits on the centre. The odd unit of a group takes the centre site, or one site of a pair, smallest group first. In the front-end array (a core of 4 by 2) CF0 and B1 are centred and B0 and INJ are 0.71 pitch out, the least that core allows. In the binary array (3 by 3) every centroid is on the centre, with two corners left as dummies.
+Sites are given out in pairs that lie symmetric about the centre of the core, so the centroid of every group with an even unit count sits on the centre. The odd unit of a group takes the centre site, or one site of a pair, smallest group first. In the front-end array (a core of 4 by 2) CF0 and B1 are centred and B0 and INJ are 0.71 pitch out, the least that core allows. In the binary array (3 by 3) every centroid is on the centre, with two corners left as dummies. In the CSA array (4 by 4, three core sites left as dummies) CF0, B1 and INJ are centred and the lone B0 unit is 0.71 pitch out.
 
 | net | wiring |
 |---|---|
@@ -127,7 +130,7 @@ The bottom plates of different groups are kept apart on every layer where they c
 - Dummy-net metal3 fills every gap between two plates, and dummy-net metal4 the gap between the bottom contact of one unit and the top plate of the next.
 - A shield runs between each two group straps.
 
-A row has room for one track for every 0.8 um of unit length, plus one (6 under a 4.3 um unit, 3 under a 2 um unit). The parameter check refuses an array whose groups do not fit.
+A row has room for one track for every 0.8 um of unit length, plus one (6 under a 4.3 um unit, 4 under the 3.02 um unit, which the four groups of the CSA array fill, and 3 under a 2 um unit). The parameter check refuses an array whose groups do not fit.
 
 The via4 of a top plate is placed from the contact that Magic reads back from GDS, which is the centred via3 cut array grown by 0.06 um and up to 0.4 um narrower than the drawn contact. Placed from the drawn contact, units of 2.22 to 2.31 um kept only 0.17 um of contact beside the via4 and failed via3.1. A test checks the placement at every 10 nm size from 2 to 30 um, and another runs Magic's full rules on arrays at 2.21, 2.22, 2.26, 2.31 and 2.32 um on either side.
 
@@ -152,7 +155,7 @@ The smallest group is the reference because a mean unit dilutes an error in the 
 
 The old routing ran each group's metal2 track under the plates of other groups and coupled them by 17.5% of a unit in the front-end array and 24.2% in the binary array (tt_cold, extracted, before the shields). The holding of every group at AC ground hid it. The shields take it to nothing that the extraction reports. A test checks the extracted coupling of a metal2 plate under a bottom plate against the kit's area and edge coefficients (6.58 fF extracted against 6.94 fF from the coefficients).
 
-The figures below are from the CI run of commit c364cb2 (`signoff run signoff/primitives.toml`, extracted netlists). They are equal at all ten corners, because no corner of the specification sets the capacitor corner. The coupling between every two groups of both arrays is zero in the extracted netlists.
+The figures below are from `signoff run signoff/primitives.toml -j 2` at commit adc6d46, on the extracted netlists. They are equal at all ten corners, because no corner of the specification sets the capacitor corner. The coupling between every two groups of every array is zero in the extracted netlists.
 
 | array | group | units | extracted (fF) | against the smallest group (%) |
 |---|---|---|---|---|
@@ -163,10 +166,14 @@ The figures below are from the CI run of commit c364cb2 (`signoff run signoff/pr
 | fc_capbank_b1_b2_b4 | B0 | 1 | 41.773 | reference |
 | | B1 | 2 | 83.547 | 0.000 |
 | | B2 | 4 | 167.02 | −0.042 |
+| fc_capbank_cf8_b1_b2_inj2 | CF0 | 8 | 170.43 | −0.037 |
+| | B0 | 1 | 21.311 | reference |
+| | B1 | 2 | 42.623 | 0.002 |
+| | INJ | 2 | 42.591 | −0.074 |
 
-Extra corners at tt_cold with the low and with the high resistor and capacitor models, in a scratch configuration outside the repository run on the array generator of that commit, gave 0.037% and 0.049% and no coupling.
+Extra corners at tt_cold with the low and with the high resistor and capacitor models, in a scratch configuration outside the repository run on the array generator of commit c364cb2, gave 0.037% and 0.049% and no coupling.
 
-The schematic gives 39.61 fF a unit, so the extraction adds about 2.2 fF a unit of wiring between TOP and the bottom plates, nearly the same for every unit. The shields add capacitance from the bottom plates to the dummy net, 41.2 fF on CF0 of the front-end array, against 25.4 fF to ground before, 15.7 fF of which went to other groups. A test compares the unit with a hand calculation from the PDK's area and perimeter coefficients (2.00 fF/um2 and 0.19 fF/um at the typical corner, 40.2 fF for 4.3 by 4.3 um) and with ngspice on the schematic, within 2%.
+The schematic gives 39.61 fF for a 4.3 um unit, so the extraction adds about 2.2 fF a unit of wiring between TOP and the bottom plates, nearly the same for every unit. The 3.02 um unit is 20.10 fF in the schematic and 21.31 fF extracted, 6% more. In the CSA array this puts the feedback capacitance at 170.4 to 234.4 fF over the trim codes and the injection capacitance at 42.59 fF, against 161 to 221 fF and 40.2 fF with the schematic unit, before any wiring outside the array. The shields add capacitance from the bottom plates to the dummy net, 41.2 fF on CF0 of the front-end array, against 25.4 fF to ground before, 15.7 fF of which went to other groups. A test compares each unit size with a hand calculation from the MiM model of the combined library, 2 fF/um2 over the drawn area with 0.15 um added to each side (39.61 fF for 4.3 um and 20.10 fF for 3.02 um), and with ngspice on the schematic, within 0.1%.
 
 ## Guard rings
 
@@ -206,10 +213,14 @@ A clone of commit a419be5 with the second patch applied was run outside CI throu
 | fc_mirror_cc_pfet_w2_l2_1to10 | mirror 1:10, pfet, common-centroid, unit W 2, L 2, cascode W 2, L 0.5 | 824.8 | 147.2 |
 | fc_mirror_cc_nfet_w2_l2_1to4 | mirror 1:4, nfet, common-centroid, same sizes | 369.1 | 27.6 |
 | fc_mirror_id_nfet_w2_l2_1to1 | mirror 1:1, nfet, interdigitated, same sizes | 235.9 | 12.6 |
+| fc_mirror_id_nfet_w1p05_l2_1to5 | mirror 1:5, nfet, interdigitated, unit W 1.05, L 2, cascode W 1.05, L 0.5 | 361.9 | 29.2 |
+| fc_mirror_cc_pfet_w10p45_l2_2to1 | mirror 2:1, pfet, common-centroid, unit W 10.45, L 2, cascode W 10.45, L 0.5 | 758.4 | 113.9 |
+| fc_mirror_cc_pfet_w2_l2_6to1 | mirror 6:1, pfet, common-centroid, unit W 2, L 2, cascode W 2, L 0.5 | 610.0 | 101.6 |
 | fc_capbank_cf4_b1_b2_inj1 | MiM array, CF0 4, B0 1, B1 2, INJ 1, unit 4.3 by 4.3 um | 1923.0 | 205.8 |
 | fc_capbank_b1_b2_b4 | MiM array, B0 1, B1 2, B2 4, unit 4.3 by 4.3 um | 1978.2 | 193.2 |
+| fc_capbank_cf8_b1_b2_inj2 | MiM array, CF0 8, B0 1, B1 2, INJ 2, unit 3.02 by 3.02 um | 2087.4 | 251.7 |
 
-Area and wiring capacitance are the figures of the lvs and pex checks of `signoff run signoff/primitives.toml` in the CI run of commit c364cb2, where every cell passes drc (the PDK's KLayout deck and Magic's full rules), lvs, pex and lef.
+Area and wiring capacitance are the figures of the lvs and pex checks of `signoff run signoff/primitives.toml -j 2` at commit adc6d46, where every cell passes drc (the PDK's KLayout deck and Magic's full rules), lvs, pex and lef, and the run ends with SIGNOFF PASS.
 
 ## Input offset
 
@@ -254,3 +265,5 @@ Random draws of accepted sizes, built and run through the drc and lvs checks and
 | spec (pair and mirror testbenches with 40 mismatch samples at tt_cold, all three at ten corners, the array bench with one run for each port) | 174 |
 
 The checks run side by side, so their times add up to more than the run. The spec check grew from 40 s, because the array bench now drives every port of both arrays in turn and the mirrors are extracted with resistance.
+
+With the four cells of the CSA, `signoff run signoff/primitives.toml -j 2` at commit adc6d46 took 234 s, 228 s of it in the spec check. That run was not held to two cores by taskset and shared the machine with other work, so it is not comparable with the table above. `.ci/run` has not been timed again.
