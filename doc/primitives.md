@@ -107,7 +107,7 @@ The figures below come from `signoff run signoff/primitives.toml -j 2` at commit
 | fc_mirror_cc_pfet_w10p45_l2_2to1 | 0.017 (ss_cold) | 0 to 1.407 (ss_hot) | 1.22 | −3.66 |
 | fc_mirror_cc_pfet_w2_l2_6to1 | 0.0085 (sf_cold) | 0 to 1.510 (fs_hot) | 4.05 | −12.49 |
 
-Our own rows hold the edge of the output range within 0.4 V of the far rail, at least 1.4 V for the top of every pfet mirror and at most 0.4 V for the floor of the W 2 um nfet mirrors. The 2:1 mirror keeps 7 mV over its row at ss_hot. The units of the 1:5 mirror are about half as wide at the same current, so their drains sit higher under the same cascode bias and the floor reaches 0.434 to 0.455 V at the five hot corners. This mirror is the output sink of the CSA, and OUT stays at 0.5 V or more there (design review, G2). Its binding row mirror_out_floor_nfet_1to5 is therefore at most 0.5 V, and the stretch row mirror_out_floor_nfet_1to5_library prints it against the 0.4 V of the other mirrors and misses.
+Our own rows hold the edge of the output range within 0.4 V of the far rail, at least 1.4 V for the top of every pfet mirror and at most 0.4 V for the floor of the W 2 um nfet mirrors. The 2:1 mirror keeps 7 mV over its row at ss_hot. The units of the 1:5 mirror are about half as wide at the same current, so their drains sit higher under the same cascode bias and the floor reaches 0.434 to 0.455 V at the five hot corners. Its output side has the size and current of the output sink of the CSA (W 5.25 um, L 2 um, 25 uA), and the OUT of the CSA stays at 0.5 V or more (design review, G2). Its binding row mirror_out_floor_nfet_1to5 is therefore at most 0.5 V, and the stretch row mirror_out_floor_nfet_1to5_library prints it against the 0.4 V of the other mirrors and misses.
 
 Without mismatch the units are identical and the cascodes hold the two drains within millivolts, so the systematic error stays at 0.12% or less against the 2% of the mirror_ratio row. Mismatch dominates. The sigma column is the standard deviation of the signed ratio error over the 40 fixed-seed samples at tt_cold, and the last column is the figure of our own stretch rows (mirror_ratio_3sigma_*), the mean plus three sigma in the direction of the mean. Every mirror misses the 2% of those rows. Units of W 2 um and L 2 um would need about ten times their area to hold 2% at three sigma. The 6:1 mirror has the largest spread, because its output is one unit at 0.83 uA in weak inversion, where a threshold offset moves the current most. The 2:1 mirror, with units of about 21 um2, has the smallest. The bias mirrors of the front end do not need 2%, so the library keeps the sizes of the plan.
 
