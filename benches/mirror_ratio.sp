@@ -33,7 +33,7 @@ X3 in3 out3 in3 vc3 vss fc_mirror_id_nfet_w2_l2_1to1
 IREF4 vdd in4 5u
 VC4 vc4 in4 0.3
 VOUT4 out4 sweep 0
-X4 in4 out4 in4 vc4 vss fc_mirror_id_nfet_w1p05_l2_1to5
+X4 in4 out4 in4 vc4 vss fc_mirror_id_nfet_w3p15_l2_1to5
 
 * PFET 2:1, 12.5 UA A UNIT
 IREF5 in5 vss 25u

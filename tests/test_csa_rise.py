@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -14,7 +15,9 @@ RATIO = (0.75, 1.33)  # a single pole at the crossover against the transient, wi
 def cells(tmp_path_factory):
     folder = tmp_path_factory.mktemp("csa_rise")
     path = folder / "cells.spice"
-    path.write_text("\n".join(view.read_text() for view in view_includes()))
+    # The block's view reaches the library cells by .include beside it; here they are written out in full.
+    texts = [re.sub(r"(?im)^\.include .*$", "", view.read_text()) for view in view_includes()]
+    path.write_text("\n".join(texts))
     return path
 
 

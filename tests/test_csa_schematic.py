@@ -16,7 +16,12 @@ CELL = "fc_csa"
 PORTS = ["VDD", "VSS", "IN", "OUT", "TP", "TRIM0", "TRIM1", "IREF"]
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-KIT_PARAMETERS = {"W", "L", "NF", "M"}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+# The kit's xschem symbols write junction areas as expressions of W and nf, and mult beside m.
+KIT_PARAMETERS = {"W", "L", "NF", "M", "MULT", "AD", "AS", "PD", "PS", "NRD", "NRS", "SA", "SB", "SD"}
+MIM_PARAMETERS = {"W", "L", "MF", "M"}
+NUMERIC = {"W", "L", "NF", "M", "MULT", "MF", "SA", "SB", "SD"}
+WORD = re.compile(r"""(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S)+""")
 LIBRARY_CELLS = {
     "XBN": "fc_mirror_id_nfet_w3p15_l2_1to5",
     "XBP": "fc_mirror_cc_pfet_w10p45_l2_2to1",
@@ -65,7 +70,7 @@ def read_netlist(text, cell=CELL):
     includes, ports, instances, others = [], None, {}, []
     inside = False
     for line in lines:
-        words = line.split()
+        words = WORD.findall(re.sub(r"\s*=\s*", "=", line))
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
@@ -85,7 +90,7 @@ def read_netlist(text, cell=CELL):
             for word in words[1:]:
                 if "=" in word:
                     key, value = word.split("=", 1)
-                    params[key.upper()] = float(value)
+                    params[key.upper()] = float(value) if key.upper() in NUMERIC else value
             name = words[0].upper()
             if name in instances:
                 raise ValueError(f"instance {name} is given twice")
@@ -113,6 +118,13 @@ def element_problems(circuit):
                 problems.append(f"{item.name}: {len(item.nets)} terminals")
             if set(item.params) - KIT_PARAMETERS:
                 problems.append(f"{item.name}: parameters {sorted(set(item.params) - KIT_PARAMETERS)}")
+            if item.params.get("MULT", 1) != item.params.get("M", 1):
+                problems.append(f"{item.name}: mult {item.params.get('MULT', 1):g} is not m {item.params.get('M', 1):g}, "
+                                "so a mismatch sample would not scale with the device")
+        elif item.model == MIM:
+            if len(item.nets) != 2 or set(item.params) - MIM_PARAMETERS:
+                problems.append(f"{item.name}: a MiM capacitor with {len(item.nets)} terminals and "
+                                f"parameters {sorted(item.params)}")
         elif item.model not in LIBRARY_CELLS.values():
             problems.append(f"{item.name}: {item.model} is neither a kit device nor a library cell")
     return problems
@@ -125,7 +137,7 @@ def library_problems(circuit):
         if item is None or item.model != model:
             problems.append(f"{name} is not {model}")
     for item in circuit.instances.values():
-        if item.model not in (NFET, PFET) and item.params:
+        if item.model not in (NFET, PFET, MIM) and item.params:
             problems.append(f"{item.name}: parameters {sorted(item.params)} on a subcircuit of our own")
     wanted = sorted(f"{model}.spice" for model in LIBRARY_CELLS.values())
     if sorted(circuit.includes) != wanted:
@@ -198,7 +210,8 @@ def switch_problems(circuit, plate, trim):
 
 @pytest.fixture(scope="module")
 def text(tmp_path_factory):
-    return netlist.netlist(CELL, tmp_path_factory.mktemp("xschem")).read_text()
+    """The netlist with its continuation lines joined, so that an instance is one line to edit."""
+    return netlist.netlist(CELL, tmp_path_factory.mktemp("xschem")).read_text().replace("\n+", " ")
 
 
 @pytest.fixture(scope="module")
@@ -227,7 +240,13 @@ def test_wrong_port_order_fails(text):
 
 def test_only_kit_devices_and_library_cells(circuit):
     assert element_problems(circuit) == []
-    assert len(circuit.instances) == 82
+    assert len(circuit.instances) == 87
+
+
+def test_multiplier_without_its_mismatch_scale_fails(text):
+    line = instance_line(text, "XM1")
+    assert "mult=205" in line
+    assert element_problems(edited(text, line, line.replace("mult=205", "mult=1")))
 
 
 @pytest.mark.parametrize("element", [
@@ -348,10 +367,10 @@ def test_output_sink_width(circuit):
     ("XM2", 10.55, False),  # 211.0 um, 1.06% over
     ("XM2", 10.34, True),  # 206.8 um, 0.95% under
     ("XM2", 10.33, False),  # 206.6 um, 1.05% under
-    ("XM5", 1.064, True),  # 5.320 um, 0.95% over 5.27 um
-    ("XM5", 1.065, False),  # 5.325 um, 1.04% over
-    ("XM5", 1.044, True),  # 5.220 um, 0.95% under
-    ("XM5", 1.043, False),  # 5.215 um, 1.04% under
+    ("XM5", 1.330, True),  # 5.320 um, 0.95% over 5.27 um
+    ("XM5", 1.331, False),  # 5.324 um, 1.02% over
+    ("XM5", 1.305, True),  # 5.220 um, 0.95% under
+    ("XM5", 1.304, False),  # 5.216 um, 1.02% under
 ])
 def test_width_against_one_per_cent(text, name, finger_w, passes):
     line = instance_line(text, name)
@@ -412,7 +431,8 @@ def test_broken_netlist_fails(bad):
 def test_committed_view_is_current(text):
     committed = VIEWS / f"{CELL}.spice"
     assert committed.is_file(), "views/spice/fc_csa.spice is missing: run make views"
-    assert committed.read_text() == text, "views/spice/fc_csa.spice differs from the schematic: run make views"
+    assert committed.read_text().replace("\n+", " ") == text, \
+        "views/spice/fc_csa.spice differs from the schematic: run make views"
 
 
 def op_deck(folder):

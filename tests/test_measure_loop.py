@@ -185,6 +185,13 @@ def test_fingers_and_pieces_move():
     assert "r1 in__1 in__2 7.1" in lines
 
 
+def test_cell_named_after_a_transistor_keeps_its_port():
+    text, moved = rewrite("cell_named_fet.spice")
+    assert moved == 1
+    assert "XBN IREF IN IREF VCX VSS fc_mirror_id_nfet_w3p15_l2_1to5" in text
+    assert "XM1 N1 GATE VSS VSS" in text
+
+
 def test_gate_inside_a_subcircuit_moves():
     text, moved = rewrite("hierarchy.spice")
     assert moved == 2

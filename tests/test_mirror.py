@@ -254,7 +254,7 @@ def drawn_ratio(params):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("name, current", [
     ("fc_mirror_cc_nfet_w2_l2_1to4", 5e-6), ("fc_mirror_cc_pfet_w2_l2_1to10", 2e-6),
-    ("fc_mirror_id_nfet_w1p05_l2_1to5", 5e-6), ("fc_mirror_cc_pfet_w10p45_l2_2to1", 12.5e-6),
+    ("fc_mirror_id_nfet_w3p15_l2_1to5", 5e-6), ("fc_mirror_cc_pfet_w10p45_l2_2to1", 12.5e-6),
     ("fc_mirror_cc_pfet_w2_l2_6to1", 5e-6 / 6),
 ])
 def test_simulated_ratio_matches_drawn(tmp_path, name, current):

@@ -91,7 +91,7 @@ def test_every_mirror_has_its_rows(cell):
 
 
 def test_a_mirror_without_rows_is_found():
-    cell = next(cell for cell in MIRRORS if cell.name == "fc_mirror_id_nfet_w1p05_l2_1to5")
+    cell = next(cell for cell in MIRRORS if cell.name == "fc_mirror_id_nfet_w3p15_l2_1to5")
     stripped = CONFIG.replace(f'figure = "mirror.{range_figure(cell)}"', 'figure = "mirror.other_v"')
     assert stripped != CONFIG
     assert rows_of(stripped, f"mirror.{range_figure(cell)}") == []

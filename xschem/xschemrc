@@ -12,6 +12,7 @@ append XSCHEM_LIBRARY_PATH :[file normalize [file dirname [info script]]]
 
 # NETLIST
 # The kit symbols write their full format: junction areas from the finger geometry, and mult beside m so
-# that a mismatch sample scales with the device area. The top-level .subckt lines stay commented.
+# that a mismatch sample scales with the device area. The top level is written as a plain .subckt.
 set netlist_type spice
 set lvs_netlist 0
+set top_is_subckt 1

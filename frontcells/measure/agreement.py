@@ -35,6 +35,10 @@ class Instance:
 
 # NETLIST
 
+# A parameter value may be a quoted or braced expression with spaces, as the kit's xschem symbols write them.
+WORD = re.compile(r"""(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S)+""")
+
+
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
@@ -55,7 +59,7 @@ def read_netlist(text):
     cells = {}
     current = None
     for line in logical_lines(text.lower()):
-        words = line.replace(" = ", "=").split()
+        words = WORD.findall(re.sub(r"\s*=\s*", "=", line))
         if words[0] == ".subckt":
             if current is not None or len(words) < 2:
                 raise AgreementError(f"unexpected .subckt: {line!r}")

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 SUFFIX = "_loop"
 PIECE = "__"  # an extracted net's other pieces are NET__*
-TRANSISTOR = re.compile(r"(?i)(^|__)[a-z_]*fet[a-z0-9_]*$")
+TRANSISTOR = re.compile(r"(?i)^(\w+__)?[np]fet\w*$")  # a kit transistor, not a cell whose name holds nfet
 
 
 class NetlistError(ValueError):
