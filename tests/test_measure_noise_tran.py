@@ -333,6 +333,13 @@ def test_read_spectra_needs_every_row(tmp_path):
         noise_tran.read_spectra(tmp_path, 0)
 
 
+@pytest.mark.ngspice
+def test_simulate_fails_when_the_deck_stops_early(tmp_path):
+    deck = "* stops early\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\nquit\necho deck_done = 1\n.endc\n.end\n"
+    with pytest.raises(MeasureError, match="did not reach the end"):
+        noise_tran.simulate(deck, tmp_path, "early", [])
+
+
 def test_flicker_lengths_are_read_from_ngspice_output():
     text = "Reference value : 0\n65536 1/f noise values in time domain created\n" \
            "65536 1/f noise values in time domain created\nNo. of Data Rows : 4\n"

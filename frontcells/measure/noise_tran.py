@@ -47,6 +47,7 @@ BATCHES = 20
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FILES = {"transfer": "transfer_code{}.txt", "noise": "noise_code{}.txt", "plus": "pulse_plus_code{}.txt",
          "minus": "pulse_minus_code{}.txt", "run": "noise_run.txt"}
+DONE = "deck_done"
 FLICKER_VALUES = re.compile(r"^(\d+) 1/f noise values in time domain created", re.MULTILINE)
 DECKS = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "decks"),
                            undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -148,13 +149,17 @@ def run_deck(bench, code, parameters):
 def simulate(deck, folder, name, outputs):
     """Runs a deck in the run folder on one thread and returns what ngspice printed; any error raises.
 
-    The files that the deck writes are removed first, so a run that writes none can't pass on old ones.
+    The files that the deck writes are removed first, so a run that writes none can't pass on old ones,
+    and the deck must reach its last line, which prints DONE.
     """
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    return spice.run_text(deck, folder, name)
+    text = spice.run_text(deck, folder, name)
+    if not re.search(rf"^{DONE} = 1\s*$", text, re.MULTILINE):
+        raise MeasureError(f"ngspice did not reach the end of {name}.sp")
+    return text
 
 
 # NGSPICE OUTPUT

@@ -33,6 +33,6 @@ set wr_vecnames
 save v(out)
 tran {{ step }} {{ stop }}
 wrdata {{ files.run }} v(out)
-echo run_done = 1
+echo deck_done = 1
 .endc
 .end

@@ -46,6 +46,6 @@ wrdata {{ files.minus.format(code.number) }} v(out)
 destroy all
 alter @IQ[pulse] = [ 0 {{ pulse.plus }} {{ pulse.delay }} {{ pulse.edge }} {{ pulse.edge }} {{ pulse.width }} 1 ]
 {% endfor %}
-echo spectra_done = 1
+echo deck_done = 1
 .endc
 .end
