@@ -13,7 +13,7 @@ The library holds differential pairs, cascoded current mirrors and MiM capacitor
 | fc_mirror_cc_pfet_w2_l2_1to10 | cascoded mirror 1:10 | pfet_01v8 | common-centroid, in an n-well with an N-tap ring | unit W 2, L 2; cascode W 2, L 0.5 |
 | fc_mirror_cc_nfet_w2_l2_1to4 | cascoded mirror 1:4 | nfet_01v8 | common-centroid | unit W 2, L 2; cascode W 2, L 0.5 |
 | fc_mirror_id_nfet_w2_l2_1to1 | cascoded mirror 1:1 | nfet_01v8 | interdigitated | unit W 2, L 2; cascode W 2, L 0.5 |
-| fc_mirror_id_nfet_w1p05_l2_1to5 | cascoded mirror 1:5 | nfet_01v8 | interdigitated | unit W 1.05, L 2; cascode W 1.05, L 0.5 |
+| fc_mirror_id_nfet_w3p15_l2_1to5 | cascoded mirror 1:5 | nfet_01v8 | interdigitated | unit W 3.15, L 2; cascode W 3.15, L 0.5 |
 | fc_mirror_cc_pfet_w10p45_l2_2to1 | cascoded mirror 2:1 | pfet_01v8 | common-centroid, in an n-well with an N-tap ring | unit W 10.45, L 2; cascode W 10.45, L 0.5 |
 | fc_mirror_cc_pfet_w2_l2_6to1 | cascoded mirror 6:1 | pfet_01v8 | common-centroid, in an n-well with an N-tap ring | unit W 2, L 2; cascode W 2, L 0.5 |
 | fc_capbank_cf4_b1_b2_inj1 | MiM array for the front end | cap_mim_m3_1 | CF0 4 units, B0 1, B1 2, INJ 1, one ring of dummy units | unit 4.3 x 4.3 |

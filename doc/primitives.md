@@ -96,18 +96,18 @@ G is not tied to IN inside the cell, so the user can connect it directly or thro
 
 The mirror testbench (`benches/mirror_ratio.sp`) runs each mirror with G on IN and VC 0.3 V from G toward the far rail. Every OUT hangs from one swept node through its own 0 V source. One DC sweep of that node over the supply finds the edge of each output range, where the output current leaves a 1% band of its value at half the supply. Each OUT is then held in the middle of its range, and the ratio error is the output over the input current against the drawn ratio. The unit current is 5 uA for the W 2 um nfet mirrors and 2 uA for the 1:10 pfet mirror, which puts their units in moderate inversion. The bias mirrors of the CSA run at their unit currents there: 5 uA for the 1:5 mirror, 12.5 uA for the 2:1 mirror and 0.83 uA for the 6:1 mirror. With a sweep of its own for each mirror, the six mirrors took about 40 s a run on the extracted netlists and 16 minutes for the ten corners and 40 samples at two runs at a time. The shared sweep takes about 9 s a run and gives the same figures.
 
-The figures below come from `signoff run signoff/primitives.toml -j 2` at commit adc6d46, on the extracted netlists with wire resistance. The ratio error is the worst over the ten corners, and the output edge is that of the least favourable corner.
+The figures below come from `signoff run signoff/primitives.toml -j 2` at commit adc6d46, on the extracted netlists with wire resistance, except those of the 1:5 mirror, which come from the same run at commit 3f281ba, after its units were widened to 3.15 um. The ratio error is the worst over the ten corners, and the output edge is that of the least favourable corner.
 
 | cell | ratio error, worst corner (%) | output range at the worst corner (V) | mismatch sigma at tt_cold (%) | mean and 3 sigma (%) |
 |---|---|---|---|---|
 | fc_mirror_cc_pfet_w2_l2_1to10 | 0.0069 (sf_cold) | 0 to 1.424 (ss_hot) | 2.05 | 6.48 |
 | fc_mirror_cc_nfet_w2_l2_1to4 | 0.071 (sf_hot) | 0.348 to 1.8 (ss_hot) | 2.15 | 6.55 |
 | fc_mirror_id_nfet_w2_l2_1to1 | 0.070 (sf_hot) | 0.348 to 1.8 (ss_hot) | 2.65 | −8.34 |
-| fc_mirror_id_nfet_w1p05_l2_1to5 | 0.115 (sf_hot) | 0.455 to 1.8 (ss_hot) | 2.17 | −7.06 |
+| fc_mirror_id_nfet_w3p15_l2_1to5 | 0.057 (sf_hot) | 0.301 to 1.8 (ss_hot) | 1.76 | −5.86 |
 | fc_mirror_cc_pfet_w10p45_l2_2to1 | 0.017 (ss_cold) | 0 to 1.407 (ss_hot) | 1.22 | −3.66 |
 | fc_mirror_cc_pfet_w2_l2_6to1 | 0.0085 (sf_cold) | 0 to 1.510 (fs_hot) | 4.05 | −12.49 |
 
-Our own rows hold the edge of the output range within 0.4 V of the far rail, at least 1.4 V for the top of every pfet mirror and at most 0.4 V for the floor of the W 2 um nfet mirrors. The 2:1 mirror keeps 7 mV over its row at ss_hot. The units of the 1:5 mirror are about half as wide at the same current, so their drains sit higher under the same cascode bias and the floor reaches 0.434 to 0.455 V at the five hot corners. Its output side has the size and current of the output sink of the CSA (W 5.25 um, L 2 um, 25 uA), and the OUT of the CSA stays at 0.5 V or more (design review, G2). Its binding row mirror_out_floor_nfet_1to5 is therefore at most 0.5 V, and the stretch row mirror_out_floor_nfet_1to5_library prints it against the 0.4 V of the other mirrors and misses.
+Our own rows hold the edge of the output range within 0.4 V of the far rail, at least 1.4 V for the top of every pfet mirror and at most 0.4 V for the floor of every nfet mirror. The 2:1 mirror keeps 7 mV over its row at ss_hot. The 1:5 mirror drives the pfet reference of the CSA, whose gate sits only 0.41 to 0.62 V above VSS, so its units run at a low density (5 uA on W 3.15 um) and its floor stays at 0.30 V or less.
 
 Without mismatch the units are identical and the cascodes hold the two drains within millivolts, so the systematic error stays at 0.12% or less against the 2% of the mirror_ratio row. Mismatch dominates. The sigma column is the standard deviation of the signed ratio error over the 40 fixed-seed samples at tt_cold, and the last column is the figure of our own stretch rows (mirror_ratio_3sigma_*), the mean plus three sigma in the direction of the mean. Every mirror misses the 2% of those rows. Units of W 2 um and L 2 um would need about ten times their area to hold 2% at three sigma. The 6:1 mirror has the largest spread, because its output is one unit at 0.83 uA in weak inversion, where a threshold offset moves the current most. The 2:1 mirror, with units of about 21 um2, has the smallest. The bias mirrors of the front end do not need 2%, so the library keeps the sizes of the plan.
 
@@ -213,14 +213,14 @@ A clone of commit a419be5 with the second patch applied was run outside CI throu
 | fc_mirror_cc_pfet_w2_l2_1to10 | mirror 1:10, pfet, common-centroid, unit W 2, L 2, cascode W 2, L 0.5 | 824.8 | 147.2 |
 | fc_mirror_cc_nfet_w2_l2_1to4 | mirror 1:4, nfet, common-centroid, same sizes | 369.1 | 27.6 |
 | fc_mirror_id_nfet_w2_l2_1to1 | mirror 1:1, nfet, interdigitated, same sizes | 235.9 | 12.6 |
-| fc_mirror_id_nfet_w1p05_l2_1to5 | mirror 1:5, nfet, interdigitated, unit W 1.05, L 2, cascode W 1.05, L 0.5 | 361.9 | 29.2 |
+| fc_mirror_id_nfet_w3p15_l2_1to5 | mirror 1:5, nfet, interdigitated, unit W 3.15, L 2, cascode W 3.15, L 0.5 | 476.1 | 37.3 |
 | fc_mirror_cc_pfet_w10p45_l2_2to1 | mirror 2:1, pfet, common-centroid, unit W 10.45, L 2, cascode W 10.45, L 0.5 | 758.4 | 113.9 |
 | fc_mirror_cc_pfet_w2_l2_6to1 | mirror 6:1, pfet, common-centroid, unit W 2, L 2, cascode W 2, L 0.5 | 610.0 | 101.6 |
 | fc_capbank_cf4_b1_b2_inj1 | MiM array, CF0 4, B0 1, B1 2, INJ 1, unit 4.3 by 4.3 um | 1923.0 | 205.8 |
 | fc_capbank_b1_b2_b4 | MiM array, B0 1, B1 2, B2 4, unit 4.3 by 4.3 um | 1978.2 | 193.2 |
 | fc_capbank_cf8_b1_b2_inj2 | MiM array, CF0 8, B0 1, B1 2, INJ 2, unit 3.02 by 3.02 um | 2087.4 | 251.7 |
 
-Area and wiring capacitance are the figures of the lvs and pex checks of `signoff run signoff/primitives.toml -j 2` at commit adc6d46, where every cell passes drc (the PDK's KLayout deck and Magic's full rules), lvs, pex and lef, and the run ends with SIGNOFF PASS.
+Area and wiring capacitance are the figures of the lvs and pex checks of `signoff run signoff/primitives.toml -j 2` at commit adc6d46 (the 1:5 mirror at 3f281ba), where every cell passes drc (the PDK's KLayout deck and Magic's full rules), lvs, pex and lef, and the run ends with SIGNOFF PASS.
 
 ## Input offset
 
