@@ -67,6 +67,14 @@ def test_mult_beside_m_is_not_counted_twice(kit):
     assert sizes["m1_w"] == pytest.approx(2050.0)
 
 
+def test_quoted_junction_expressions_are_read_as_one_parameter(kit):
+    # the kit symbols' full format, as xschem writes it and signoff passes it on
+    full = ("W=10.45 L=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+            "pd='2*int((nf+1)/2) * (W/nf + 0.29)' nrd='0.29 / W' mult=20 m=20")
+    sizes = agreement.schematic(netlist(edited("W=10.45 L=2 nf=1 m=20", full)), kit)
+    assert (sizes["m2_w"], sizes["m2_l"]) == (pytest.approx(209.0), 2.0)
+
+
 def test_the_reset_well_on_out_is_read(kit):
     sizes = agreement.schematic(netlist(edited("XMF IN VSS OUT VDD", "XMF IN VSS OUT OUT")), kit)
     assert sizes["well"] == "out"

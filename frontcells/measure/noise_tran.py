@@ -13,6 +13,8 @@ import numpy as np
 from scipy import optimize, signal
 
 from ..sizing import spice
+from . import noise
+from .noise import shaper as crrc
 
 CHARGE = spice.CHARGE
 
@@ -28,8 +30,6 @@ PULSE_WIDTH = 8e-9
 PULSE_EDGE = 1e-9
 PULSE_TPEAKS = 30  # response window after the pulse
 PULSE_STEPS_PER_TPEAK = 100
-PEAK_STEPS_PER_TPEAK = 128  # inverse transform of the .ac transfer
-PEAK_WINDOW_TPEAKS = 1024
 
 # FIT
 BAND_SHARE = 0.98  # judged band: 98% of ENC^2, 1% left out at either end
@@ -220,12 +220,6 @@ def flicker_lengths(text):
 
 # SHAPER
 
-def crrc(frequency, tpeak):
-    """Ideal CR-RC of peaking time tpeak, s tau / (1 + s tau)^2."""
-    s = 2j * math.pi * np.asarray(frequency, float) * tpeak
-    return s / (1 + s) ** 2
-
-
 def _log_grid(low, high, per_decade=INTEGRATION_PER_DECADE):
     count = max(int(math.ceil(math.log10(high / low) * per_decade)), 2) + 1
     return np.geomspace(low, high, count)
@@ -242,25 +236,13 @@ def shaped_variance(frequency, density, tpeak, low=None):
     return float(np.trapezoid(integrand, np.log(grid)))
 
 
-def interpolate_transfer(frequency, gain, grid):
-    """Complex transfer on another grid: magnitude in log-log, unwrapped phase linear in log f."""
-    magnitude = _log_interpolate(frequency, np.abs(gain), grid)
-    phase = np.interp(np.log(grid), np.log(frequency), np.unwrap(np.angle(gain)))
-    return magnitude * np.exp(1j * phase)
-
-
 def shaped_peak(frequency, gain, tpeak):
-    """Largest magnitude of the CR-RC output for a unit charge into IN (V/C), by inverse FFT of the .ac transfer."""
-    step = tpeak / PEAK_STEPS_PER_TPEAK
-    count = PEAK_STEPS_PER_TPEAK * PEAK_WINDOW_TPEAKS
-    bins = np.fft.rfftfreq(count, step)
-    if frequency[0] > bins[1] or frequency[-1] < bins[-1]:
-        raise MeasureError(f"the transfer from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
-                           f"{bins[1]:g} to {bins[-1]:g} Hz")
-    product = np.zeros(len(bins), complex)
-    product[1:] = interpolate_transfer(frequency, gain, bins[1:]) * crrc(bins[1:], tpeak)
-    response = np.fft.irfft(product, count) / step
-    return float(np.max(np.abs(response)))
+    """Largest magnitude of the CR-RC output for a unit charge into IN (V/C), as the noise bench finds it."""
+    try:
+        peak, _ = noise.shaped_peak(frequency, gain, tpeak)
+    except noise.NoiseError as error:
+        raise MeasureError(str(error)) from None
+    return abs(peak) / CHARGE
 
 
 def crrc_filter(values, step, tpeak):
@@ -305,7 +287,11 @@ def spectral_enc(code, frequency, output, gain, ileak, tpeak):
     """ENC of one code from .noise and .ac, with the leakage's shot noise 2 q ileak added at IN."""
     total = output + 2 * CHARGE * ileak * np.abs(gain) ** 2
     peak = shaped_peak(frequency, gain, tpeak)
-    enc = math.sqrt(shaped_variance(frequency, total, tpeak)) / (peak * CHARGE)
+    try:
+        variance = noise.weighted(frequency, total, tpeak)
+    except noise.NoiseError as error:
+        raise MeasureError(str(error)) from None
+    enc = math.sqrt(variance) / (peak * CHARGE)
     return Spectral(code, frequency, total, gain, peak, enc)
 
 
