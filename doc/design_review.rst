@@ -5,8 +5,7 @@ We keep every finding against the plan in this table, with the test or run
 that covers it. The findings of the design review of the plan were found by
 reading the plan and by hand calculation, apart from R9 to R11, which come from
 the schematic sketch described in the plan, section Budgets. S1 to S3 are the
-cases of the second review, also found by reading. None of them has been
-simulated in this repository. The findings after the primitive library (P1 to
+cases of the second review, also found by reading. The findings after the primitive library (P1 to
 P4, P8 and the smaller ones) come from runs, and each is covered by a test or
 a row of the primitives configuration.
 
@@ -14,9 +13,14 @@ The repository holds the guard-ring generator, the differential-pair,
 cascoded-mirror and MiM-array generators, their library and the benches of the
 primitives, the layout rule check with its two planted faults, and the sizing
 code of the input device (frontcells/sizing, with its note doc/sizing.md,
-which CI writes again with ``make sizing`` and compares). No front end or
-driver exists yet, so many rows name the pending-list step that will cover
-them. The last column is updated when that test or run is in CI.
+which CI writes again with ``make sizing`` and compares), and the schematic of
+the CSA, fc_csa, with its noise, transient noise, agreement, step, supply,
+leakage, loop-gain and operating-region benches (signoff/frontend.toml, design
+note doc/csa.md). The CSA has no layout yet, so its rows are judged on the
+schematic, and the driver does not exist. Rows whose cover is still to come
+name the pending-list step that will cover them. The last column is updated
+when that test or run is in CI, and the figures of the front end come from the
+CI run of commit 7198225 on two cores.
 
 Design review of the plan
 -------------------------
@@ -46,8 +50,7 @@ Design review of the plan
        by a transient run of the reset, Mb, Cf and the detector, which gave
        19.6 us against the formula's 19.96 us (doc/sizing.md, section Reset
        and Ib; tests/test_sizing_reset.py). The recovery bench of the front
-       end at every code (todo:frontend:schematic, then
-       frontend:spec:baseline_return) is still to come.
+       end at every code (frontend:spec:baseline_return) is still to come.
    * - R2
      - At tt_hot with Ib of 5 nA, the reset, Mb at IC 10 to 20, M2 with the
        output sink, and M1's white and 1/f terms add up to 335 to 360 e-
@@ -62,8 +65,10 @@ Design review of the plan
        its spread: 332 e- at tt_hot and 341 e- at ss_hot, the worst corner,
        against 350 e- (doc/sizing.md, section Budget). Mb at IC 10 or more was
        not taken, because the kit's model gives Mb's stack nearly the same
-       noise at any length (P10). The ENC bench (frontend:spec:enc) and its
-       cross-check are still to come.
+       noise at any length (P10). The noise bench of the CSA (enc row, on the
+       schematic) gives 297 to 339 e- over the corners, the worst at ss_hot,
+       and the transient cross-check 0.96 and 0.97 of it at tt_cold and
+       tt_hot (enc_crosscheck).
    * - R3
      - With the fold node at 1.6 V, M2 has 0.20 V across it against a Vdsat of
        0.23 to 0.30 V. Its output resistance collapses, the open-loop gain
@@ -72,10 +77,10 @@ Design review of the plan
      - Degrades margin. Together with R2 it blocks enc.
      - M3's gate is biased from a replica of M2, so the fold node stays
        between 1.27 V and 1.45 V at every corner.
-     - Not covered yet. No locked row reads the fold node, so its range must be
-       read from the operating point of the schematic at every corner
-       (todo:frontend:schematic). The ENC bench (frontend:spec:enc) will carry
-       its effect on noise.
+     - M3's gate comes from a diode of M2's length at about six times M2's
+       current density. The operating-region bench prints the fold node at
+       every corner against this window (own row csa_fold_window): 1.29 to
+       1.42 V, with M2's margin over its vdsat at 0.17 V or more.
    * - R4
      - In closed loop each summing node of the driver touches only capacitors
        and gates, so the operating point is singular or drives the pair to a
@@ -123,8 +128,8 @@ Design review of the plan
        of its window, so a broken circuit gives a failing figure instead of a
        voided run.
      - Not covered yet. The minimum-length reset fault
-       (todo:frontend:fault_reset_min_length) under frontend:faults, on the
-       benches of todo:frontend:schematic.
+       (todo:frontend:fault_reset_min_length) needs the recovery, linearity
+       and trim benches, which are still to come.
    * - R7
      - For kind analog the spec check cannot run when every row of the driver
        is a stretch row, and a check that cannot run fails.
@@ -142,8 +147,11 @@ Design review of the plan
      - Degrades margin, and can break trim_gain and inl at ss_cold.
      - The NMOS alone is sized for at most 15 kohm at ss_cold with OUT at
        1.1 V (about W 40 um at L 0.15 um, or nfet_01v8_lvt).
-     - Not covered yet. The trim and linearity benches at every corner
-       (frontend:spec:trim_gain, frontend:spec:inl) in todo:frontend:schematic.
+     - Sizing only: each bank bit switches through a transmission gate (nfet
+       W 8 um, pfet W 16 um). The operating-region bench reads each gate's
+       resistance over its code's OUT range at every corner (own row
+       csa_switch_r): 7.5 kohm at most, at ss_cold. Its effect on trim_gain
+       and inl waits for those benches.
    * - R9
      - The sketch gave 377 e- against 350 e-. M1 gave 256 e- (212 e- of it
        1/f, with a channel-noise factor near 1.4 in the white part), Mb near
@@ -153,8 +161,9 @@ Design review of the plan
        after these fixes is 300 to 320 e-.
      - The sizing budget, which gives M1 white 130 e-, M1 1/f 157 e-, Mb
        192 e- and the reset 146 e- at tt_hot for M1 at W 2050 um and L
-       0.15 um (doc/sizing.md, section Budget). The ENC bench
-       (frontend:spec:enc) is still to come.
+       0.15 um (doc/sizing.md, section Budget). The noise bench of the CSA
+       gives M1 130 e- white and 170 e- 1/f, Mb 186 e- and the reset 139 e-
+       at ss_hot, code 0, for 339 e- in all (doc/csa.md, section Figures).
    * - R10
      - A 1:10 mirror that feeds M2 from an unfiltered diode added about
        290 e-, because the noise of the diode reaches the fold node multiplied
@@ -163,10 +172,12 @@ Design review of the plan
      - M2's gate is filtered, or its mirror is kept near 1:1 from a quiet
        reference. This is the input-branch mirror that the first planted fault
        cuts to one fifth.
-     - Not covered yet. The ENC bench (frontend:spec:enc) in
-       todo:frontend:schematic, and the planted faults on the same mirror
-       (todo:frontend:fault_mirror_fifth_enc,
-       todo:frontend:fault_mirror_fifth_rise).
+     - M2's gate, and every other bias gate that the signal path sees, is
+       filtered by a replica-biased pseudo-resistor and a MOS capacitor. The
+       noise bench puts every bias device together at 16 e- at ss_hot. The
+       planted faults mirror_fifth_enc and mirror_fifth_rise cut this mirror
+       to one fifth and are caught on the schematic (ENC 514 to 682 e-, rise
+       125 ns or more).
    * - R11
      - With Ib of 5 nA the sketch returned from 50 fC at code 3, tt and 85 C in
        21.7 us with a reset of W 2 um and its n-well on OUT. A reset of W 8 um
@@ -177,8 +188,10 @@ Design review of the plan
        against M3's headroom at the cold corners.
      - The sizing code picks a reset of W 1 um and L 2.5 um with its n-well
        on VDD (doc/sizing.md, section Reset and Ib), whose baseline is 0.87 to
-       1.12 V over the corners. The recovery bench at every code and the
-       headroom at the cold corners come with todo:frontend:schematic.
+       1.12 V over the corners. In the schematic the baseline is 0.87 to
+       1.12 V and M3 keeps 0.21 V or more over its vdsat there (own rows
+       csa_baseline, csa_m3_margin). The recovery bench at every code is
+       still to come.
    * - Correction
      - The review records that the kit's nfet_01v8 and pfet_01v8 models stop
        at L 20.2 um, so that a single instance of Mb (near 1 mm of L) or of a
@@ -192,8 +205,10 @@ Design review of the plan
        device are series stacks of instances within that bound.
      - The L limit of the parameter checks, a test that reads the bins of both
        devices from the combined library and an ngspice run at 20.2 and
-       20.21 um (tests/test_params.py). The stacks come with the front end
-       (todo:frontend:schematic, todo:frontend:layout).
+       20.21 um (tests/test_params.py). In the CSA schematic Mb is a stack
+       of 20 instances of L 10 um, and every front-end bench runs on the
+       combined models at all ten corners. The layout of the stacks is still
+       to come (todo:frontend:layout).
 
 Smaller findings
 ----------------
@@ -228,8 +243,9 @@ Smaller findings
      - The time of every bench is recorded from the first CI run.
      - The wall time of each CI step and signoff check of the primitive
        library is recorded in the primitives note (section
-       Run times). The bench times of the front end will be recorded there once
-       its benches exist.
+       Run times). The bench times of the front end and the CI steps of
+       commit 7198225, 992 s in all on two cores, are in the CSA note
+       (section Run times).
 
 Second review
 -------------
@@ -306,7 +322,13 @@ rule that the block must follow.
        The 60 degrees is a design target and not a row of the locked
        specification. The input capacitor of the driver must be sized before
        this bench is run.
-     - Not built yet (todo:frontend:schematic).
+     - The loop-gain bench breaks the loop at M1's gate by double injection
+       at every corner and code, with Cd of 2, 5 and 10 pF and OUT loaded by
+       cload and by 0.2 pF for the driver's input, which is not sized yet
+       (own row loop_phase_margin): 69.4 degrees at the least, at ss_cold,
+       code 3, Cd 2 pF and 0.2 pF, where the crossover is 44 MHz. A 0.3 pF
+       MiM capacitor on OUT holds it there. The margin will be judged again
+       on the extracted netlist.
 
 Findings after the primitive library
 ------------------------------------
@@ -419,21 +441,25 @@ runs; the front end, which covers the rest, is not built yet.
      - doc/sizing.md, section Budget: M1 at L 0.15 um, the n-well on VDD, the
        largest Cf of 221 fF and Ib from the checked return close the budget
        at 341 e- at the worst corner. The table of the largest Cf shows the
-       ENC at each bank. The ENC bench of the CSA is still to come
-       (frontend:spec:enc).
+       ENC at each bank. The noise bench of the CSA gives 339 e- at ss_hot on
+       the schematic, and the sizing code agrees within 2% at Cd of 2, 5 and
+       10 pF (own rows agreement_cd_*).
    * - P10
      - Mb's noise stays near 2qIb at any stack length in the kit's model.
      - Takes away the fix of R2.
      - The budget counts Mb as a .noise run of its stack gives it.
      - doc/sizing.md, section Reset and Ib: the stack's weighted noise falls
        only from 213 to 200 e- between 6 and 30 instances, so the fewest
-       within 1% of the quietest are drawn.
+       within 1% of the quietest are drawn. In the CSA the noise bench gives
+       Mb 186 e- at ss_hot, within 1% of the sizing code's figure for the
+       same current.
    * - P11
      - An nfet_01v8 of W 0.42 um and L 20 um stops ngspice at both ss corners.
      - Voids every ss bench.
      - Mb is a stack of W 0.5 um, L 10 um instances.
-     - The sizing code's stack runs at ss_cold and ss_hot (doc/sizing.md). The
-       front-end benches come with todo:frontend:schematic.
+     - The sizing code's stack runs at ss_cold and ss_hot (doc/sizing.md).
+       Every bench of the CSA runs at both ss corners, with Mb of W 0.5 um
+       and every other instance of 8 um or longer at W 0.55 um or more.
    * - P12
      - A reset of W 8 um and L 20 um puts about -108 fF across Cf in the kit's
        charge model.
@@ -442,13 +468,17 @@ runs; the front end, which covers the rest, is not built yet.
      - doc/sizing.md, section Reset and Ib: an AC run of each candidate gives
        -2.0, -8.1 and -32.3 fF for L 2.5, 5 and 10 um, and the code picks the
        largest whose coupling moves the code 3 to code 0 ratio by at most
-       0.5% (W 1 um, L 2.5 um). The trim bench of the CSA is still to come.
+       0.5% (W 1 um, L 2.5 um). The operating-region bench of the CSA reads
+       each code's Cf at 1 MHz within 1.1% of its design and the code 3 to
+       code 0 ratio within 0.3% (own rows csa_cf_error, csa_gain_ratio). The
+       trim bench is still to come.
    * - P13
      - Electron collection makes inl and the code ratio fail.
      - Blocks inl and trim_gain if taken.
      - The plan keeps hole collection.
-     - Not covered yet. The linearity and trim benches of the front end
-       (todo:frontend:schematic).
+     - Every bench of the CSA drives the leakage into IN and takes the signal
+       charge as positive, so OUT steps down (the step bench's amplitude).
+       The linearity and trim benches are still to come.
    * - P8
      - The parameter checks accepted L up to 100 um, read from the libs.ref
        model files, but the combined library that the benches load bins both
@@ -477,9 +507,8 @@ runs; the front end, which covers the rest, is not built yet.
 Reviews of the changed plan
 ---------------------------
 
-C2 to C4 and E1 belong to the sizing code and are covered by its runs. C1 is
-covered by the length bound of P8, and C5, E2 and E3 come with the front end
-(todo:frontend:schematic).
+C2 and E1 belong to the sizing code and are covered by its runs. C1, C3 to
+C5, E2 and E3 are covered by the schematic of the CSA and its benches as well.
 
 .. list-table::
    :header-rows: 1
@@ -490,6 +519,16 @@ covered by the length bound of P8, and C5, E2 and E3 come with the front end
      - Severity
      - Fix
      - Covered by
+   * - C1
+     - Mb drawn as ten L 100 um instances falls in no bin of the combined
+       models, so every front-end bench would stop on its first corner.
+     - Blocks the specification and sign-off.
+     - Stacks of instances of at most 20 um, and the length bound of P8.
+     - The length bound of P8. In the CSA schematic Mb is 20 instances of W
+       0.5 um and L 10 um in series, every device of L 8 um or more has W of
+       0.55 um or more, and every front-end bench runs at all ten corners
+       (tests/test_csa_schematic.py checks the stack against the operating
+       point).
    * - C2
      - A check of C_G near C_S/3 at the real optimum cannot fail, and a code
        with the strong-inversion gm everywhere would seem to agree.
@@ -511,7 +550,10 @@ covered by the length bound of P8, and C5, E2 and E3 come with the front end
      - doc/sizing.md: C_S holds c_ov W times the Miller gain that M1c leaves
        (0.86 in the model, 1.00 in an AC run at the chosen point), and the
        AC run of M1 with M1c gives the input capacitance
-       (tests/test_sizing_crosscheck.py).
+       (tests/test_sizing_crosscheck.py). M1c is in the CSA schematic, and the
+       loop-gain and noise benches run with it. Its own noise term is 65 e- at
+       ss_hot, 2.1 to 4.1 times what the sizing code gives, which counts only
+       the path of its drain noise through the fold (F1, the next work).
    * - C4
      - The reset's high-pass weights the parallel terms by 0.80 to 0.89 and the
        series white by 1.22 to 1.37 in amplitude, so a sizing ENC without it
@@ -523,6 +565,17 @@ covered by the length bound of P8, and C5, E2 and E3 come with the front end
        reset's DC run, the parallel power weights are 0.74 and 0.80 and the
        series white 1.62 and 1.48 at codes 0 and 3. The numeric weighting
        matches the closed form of an ideal CR-RC (tests/test_sizing_model.py).
+       The agreement bench compares the sizing code, high-pass included, with
+       the simulated ENC of the CSA for the same currents and code: 1.006 to
+       1.018 at Cd of 2, 5 and 10 pF, tt_hot and ss_hot.
+   * - C5
+     - Keeping M2's mirror near 1:1 needs about 245 uA of reference current,
+       and the supply rises to about 500 uA.
+     - Blocks supply_current if taken.
+     - M2's gate is filtered, and the near-1:1 remedy is struck.
+     - M2 is 20 units of the 2:1 mirror that IREF feeds through a 1:5 mirror,
+       with its gate filtered. The supply bench gives 314 to 316 uA, VDD and
+       IREF together.
    * - E1
      - A spread of Ib of ±10% did not fit between the return and ENC rows in
        the sketch.
@@ -532,3 +585,23 @@ covered by the length bound of P8, and C5, E2 and E3 come with the front end
      - doc/sizing.md, section Reset and Ib: with the lowest Ib at 4.34 nA
        from the checked return, a spread of ±10.9% fits at every corner, so
        ±10% needs no cut of M2, M1c and the sink.
+   * - E2
+     - A Cinj of one 20 fF unit needs a 2.5 V step for 50 fC.
+     - Blocks the calibration path on silicon.
+     - Cinj of two units, a step of about 1.25 V.
+     - The injection capacitor is two units of the CSA's array, and the step
+       bench drives qfull through TP with a step of 1.246 V. The extracted
+       unit is 6% larger (primitives note), so the step falls to about
+       1.17 V. The calibration bench, which reads the extracted Cinj, is
+       still to come.
+   * - E3
+     - With the n-well on VDD the cold baseline reaches about 1.2 V, where an
+       nfet bank switch is nearly off and M3 keeps little margin.
+     - Can break inl at code 3 at the cold corners.
+     - A transmission gate sized over each code's OUT range, the baseline row
+       extended to 1.2 V, and the fold node raised for M3.
+     - The operating-region bench: the transmission gates stay at 7.5 kohm
+       or less over every code's OUT range at every corner (csa_switch_r),
+       the baseline is 0.87 to 1.12 V (csa_baseline), and M3 keeps 0.21 V or
+       more over its vdsat at the baseline (csa_m3_margin) and 0.12 V or more
+       at 1.2 V at the cold corners (printed as m3_margin_1v2_v).

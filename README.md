@@ -39,6 +39,32 @@ The 1:5, 2:1 and 6:1 mirrors are the bias mirrors of the charge-sensitive amplif
 
 An nfet cell sits in a P-tap ring on VSS, which is also the body of its devices. A pfet cell sits in an N-tap ring on VDD (its body) inside a P-tap ring on VSS. Dummy transistors have gate, source and drain on the body net. Where the ring alone would leave a diffusion beyond Magic's latch-up distance from a tap, every gap between two fingers takes a tap column. Device lengths stop at 20.2 um, the longest that the simulated models bin. The parameters of the library are in `frontcells/layout/library.toml`, and the primitives note in `doc/` describes the generators and gives their figures.
 
+## Charge-sensitive amplifier
+
+fc_csa is one channel of the front end: an nfet input device with a cascode on its drain, a folded cascode into a cascoded output sink, a continuous pfet reset from OUT to IN, an input sink that sets the reset's current, a 2-bit bank of feedback capacitors and an injection capacitor for test pulses. Its schematic is `xschem/fc_csa.sch` with the symbol `xschem/fc_csa.sym`, drawn from kit devices and library cells only, and `make netlist` writes its netlist with xschem in batch into `build/spice/fc_csa.spice` (committed as `views/spice/fc_csa.spice`). The design note `doc/csa.md` describes the circuit and its bias and gives the figures of the benches. The signal charge is positive (hole collection), so OUT steps down.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground |
+| IN | input | detector node |
+| OUT | output | CSA output, falls by Q/Cf from its baseline |
+| TP | input | test-pulse step into the injection capacitor (2 MiM units, about 40 fF) |
+| TRIM0, TRIM1 | input | gain trim code, 1.8 V logic |
+| IREF | input | 5 uA reference current, drawn from VDD into the pin |
+
+The CSA has no layout yet, so signoff judges every row of the front-end specification on the schematic netlist (the items ROW/schematic), and each row stays on the pending list until the extracted block meets it.
+
+| bench | deck or command | figures |
+|---|---|---|
+| noise | `benches/csa_noise.sp`, post `frontcells.measure.noise` | enc_e at the worst code, each code's ENC and the terms by device group |
+| noise_tran | `frontcells.measure.noise_tran` | enc_ratio, the ENC of a transient with trnoise sources fitted to the .noise spectrum over the spectral ENC |
+| agreement | `benches/csa_noise.sp`, post `frontcells.measure.agreement` | the simulated ENC over the sizing code's for the same currents, Cd and code |
+| step | `benches/csa_step.sp` | rise_ns at every code |
+| supply | `benches/csa_supply.sp` | current_ua, VDD plus IREF |
+| leakage | `benches/csa_leakage.sp` | shift_mv of OUT between no leakage and ileak |
+| loop | `frontcells.measure.loop` | phase_margin_deg, the loop broken at M1's gate by double injection, every code, Cd of 2, 5 and 10 pF, two loads |
+| region | `benches/csa_region.sp`, post `frontcells.measure.region` | saturation margins, fold node, baseline, room below it, bank-switch resistance, each code's Cf |
+
 ## Input-device sizing
 
 The front end's input device, its cascode, the input sink, the reset and the feedback capacitors are sized by `frontcells/sizing/` with the EKV method of the reference slides (Microelectronics for Radiation Detectors, "Input Transistor in CMOS" to "Discharge Network (Reset)"). Its model parameters come from short ngspice runs of the kit at the ten locked corners and are committed as `frontcells/sizing/kit_params.json`.
@@ -60,7 +86,7 @@ make        # builds every layout and netlist from source, then runs sign-off on
 make test   # runs the tests that CI runs
 ```
 
-`.ci/run` is what CI runs in a fresh clone. It installs the Debian and Python packages that the project uses, runs `make test`, writes the sizing note again (`make sizing`) and compares it with the committed one, builds every layout from source, runs the layout rule check (`make rules`, guard rings and dummies, which DRC and LVS do not see), runs `signoff run` on every configuration under `signoff/`, and prints `signoff/pending`.
+`.ci/run` is what CI runs in a fresh clone. It installs the Debian and Python packages that the project uses, runs `make test`, writes the sizing note again (`make sizing`) and compares it with the committed one, builds every layout from source, netlists the block schematics (`make netlist`), runs the layout rule check (`make rules`, guard rings and dummies, which DRC and LVS do not see), runs `signoff run` on every configuration under `signoff/`, and prints `signoff/pending`.
 
 ## Tools
 
@@ -70,7 +96,7 @@ make test   # runs the tests that CI runs
 | Magic | device generators, layout, GDS and LEF output | 8.3.629 |
 | Netgen, KLayout | called by signoff for LVS and DRC | 1.5.321, 0.30.8 |
 | ngspice | benches | 45 |
-| xschem | symbols of the cells (its netlister is used by a test) | 3.4.7 |
+| xschem | symbols of the cells, and the netlists of the block schematics in batch | 3.4.7 |
 | sky130A under `$PDK_ROOT` | models, Magic technology and device generators | /opt/pdk |
 | Python 3.11 | generators, the layout rule check and tests (numpy, scipy, pandas, matplotlib, jinja2, klayout, pytest) | 3.11.7 |
 
@@ -83,6 +109,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that a configuration
 | configuration | cells | specification |
 |---|---|---|
 | signoff/primitives.toml | the primitive library | signoff/primitives.limits.toml |
+| signoff/frontend.toml | fc_csa | signoff/frontend.limits.toml |
 
 The limits files are copies of the locked specification and are never edited. The committed views in `views/` (SPICE schematics, LEF abstracts and xschem symbols) must equal the built ones. After a change to a generator, run `make views` and commit the result.
 
@@ -90,9 +117,10 @@ The limits files are copies of the locked specification and are never edited. Th
 
 | folder | contents |
 |---|---|
-| frontcells/ | Python package, with layout/ for the generators and sizing/ for the input-device sizing |
+| frontcells/ | Python package, with layout/ for the generators, sizing/ for the input-device sizing and measure/ for the post scripts and command benches of the front end |
+| xschem/ | block schematics, their symbols and the xschemrc that netlists them |
 | signoff/ | sign-off configurations, the locked limits copies and the pending list |
-| views/ | committed SPICE schematics, LEF abstracts and xschem symbols of the library, written by `make views` |
+| views/ | committed SPICE schematics, LEF abstracts and xschem symbols of the library, and the netlists of the blocks, written by `make views` |
 | benches/ | ngspice testbenches that the sign-off configurations name |
 | tests/ | pytest tests, with cases/ for inputs we write and fixtures/ for files from elsewhere |
 | doc/ | design notes and the design review table |

@@ -51,29 +51,31 @@ The rms of a record of a shaped Gaussian output is known to 1/sqrt(2N), with N =
 
 ## Results
 
-From `signoff sim` of the bench with `--schematic -j 2` at tt_cold and tt_hot, at commit 51d025e, on the reference netlist of the CSA schematic (the netlist that the xschem schematic replaces).
+From the CI run of commit 7198225 (`signoff run signoff/frontend.toml` in a clean clone on two cores), on the xschem netlist of the CSA.
 
 | figure | tt_cold | tt_hot |
 |---|---|---|
-| enc_ratio | 1.016 | 0.986 |
-| enc_tran_e | 302.7 | 327.7 |
-| enc_spectral_e | 298.1 | 332.2 |
+| enc_ratio | 0.974 | 0.964 |
+| enc_tran_e | 291.3 | 321.7 |
+| enc_spectral_e | 299.1 | 333.7 |
 | code | 3 | 2 |
 | peak_ratio | 1.0001 | 1.0002 |
-| fit_error_pct | 0.67 | 0.62 |
-| realised_error_pct | 1.9 | 1.7 |
-| band (kHz) | 31 to 3040 | 30 to 3510 |
+| fit_error_pct | 0.63 | 0.64 |
+| realised_error_pct | 1.7 | 1.5 |
+| band (kHz) | 31 to 2930 | 30 to 3320 |
 | fit_enc_ratio | 0.9996 | 0.9996 |
-| shaper_samples | 896 | 910 |
+| shaper_samples | 896 | 912 |
 | stat_error_pct | 2.4 | 2.3 |
-| parallel_shot_na | 3.33 | 3.83 |
-| parallel_alpha | 1.72 | 1.95 |
-| series_alpha | 1.05 | 1.09 |
-| run_s | 157 | 162 |
+| parallel_shot_na | 3.27 | 3.76 |
+| parallel_alpha | 1.76 | 1.95 |
+| series_alpha | 1.04 | 1.09 |
+| run_s | 125 | 126 |
 
-The parallel exponent reaches the top of its range (1.95) at tt_hot. Above its white floor the input spectrum falls faster than 1/f from 1 kHz to 10 kHz, and the exponent takes that up at the low edge of the fitted band. We did not trace which device gives it. The term carries 0.1% of ENC^2 at tt_hot. At tt_hot the series 1/f term carries 49% of ENC^2, the parallel white 31% and the series white 20%, so the 4% shortfall of trnoise at alpha 1.09 would cost 1% of ENC without the refit.
+The spectral ENC of the worst code agrees with the enc row's noise bench at both corners (299.0 and 333.7 e- there), because both take the shaper, the weighting and the shaped peak from frontcells.measure.noise.
 
-The enc_ratio of one run scatters by its statistical error. Four more transients of the same tt_cold deck, run by hand from that run folder, and the signoff run before them gave 0.977, 0.985, 1.007, 1.020 and 1.051, a mean of 1.008 and a spread of 0.029, which is the 2.4% of the record and the generator's scale together. We see no bias beyond that.
+The parallel exponent reaches the top of its range (1.95) at tt_hot. Above its white floor the input spectrum falls faster than 1/f from 1 kHz to 10 kHz, and the exponent takes that up at the low edge of the fitted band. We did not trace which device gives it. The term carried 0.1% of ENC^2 at tt_hot on the reference netlist, where the series 1/f term carried 49% of ENC^2, the parallel white 31% and the series white 20%, so the 4% shortfall of trnoise at alpha 1.09 would cost 1% of ENC without the refit.
+
+The enc_ratio of one run scatters by its statistical error. On the reference netlist that the schematic replaced, four transients of the same tt_cold deck run by hand and the signoff run before them gave 0.977, 0.985, 1.007, 1.020 and 1.051, a mean of 1.008 and a spread of 0.029, which is the 2.4% of the record and the generator's scale together. The two ratios of the CI run above lie 1.1 and 1.5 of that spread below 1.
 
 ## Checks
 
