@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..sizing import csa, design, params, reset, spice, stack
-from . import noise
+from . import netlist, noise
 
 SHARED = ("m1_white", "m1_flicker", "m1c", "m2", "sink", "mb", "reset", "leakage")
 DEVICES_FILE = "op_devices.txt"
@@ -39,37 +39,19 @@ class Instance:
 WORD = re.compile(r"""(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S)+""")
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise AgreementError("the netlist begins with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def read_netlist(text):
     """Subcircuits by name, each as (ports, instances); names and nodes in lower case."""
+    try:
+        found = netlist.subcircuits(text.lower())
+    except netlist.NetlistError as error:
+        raise AgreementError(str(error)) from None
     cells = {}
-    current = None
-    for line in logical_lines(text.lower()):
-        words = WORD.findall(re.sub(r"\s*=\s*", "=", line))
-        if words[0] == ".subckt":
-            if current is not None or len(words) < 2:
-                raise AgreementError(f"unexpected .subckt: {line!r}")
-            current = (words[1], [word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            if current is None:
-                raise AgreementError(".ends outside a subcircuit")
-            cells[current[0]] = (tuple(current[1]), current[2])
-            current = None
-        elif current is not None and words[0][0] in "xmc":
+    for name, circuit in found.items():
+        instances = []
+        for line in circuit.body:
+            words = WORD.findall(line)
+            if words[0][0] not in "xmc":
+                continue
             values = {}
             plain = []
             for word in words[1:]:
@@ -80,9 +62,8 @@ def read_netlist(text):
                     plain.append(word)
             if len(plain) < 2:
                 raise AgreementError(f"instance without nodes: {line!r}")
-            current[2].append(Instance(words[0], tuple(plain[:-1]), plain[-1], values))
-    if current is not None:
-        raise AgreementError(f"subcircuit {current[0]} has no .ends")
+            instances.append(Instance(words[0], tuple(plain[:-1]), plain[-1], values))
+        cells[name] = (tuple(circuit.ports), instances)
     if CELL not in cells:
         raise AgreementError(f"the netlist holds no {CELL}")
     return cells
@@ -278,14 +259,14 @@ def run(folder, environ=os.environ):
     folder = Path(folder)
     tpeak, ileak, cd = (noise.environment_value(name, environ) for name in ("SIGNOFF_TPEAK", "SIGNOFF_ILEAK",
                                                                             "SIGNOFF_CD"))
-    netlist = environ.get("SIGNOFF_NETLIST")
-    if not netlist:
+    cells_file = environ.get("SIGNOFF_NETLIST")
+    if not cells_file:
         raise AgreementError("SIGNOFF_NETLIST is not set")
 
     simulated = noise.worst(noise.evaluate(folder, tpeak, ileak))
     kit = params.load()
     try:
-        cells = read_netlist(Path(netlist).read_text())
+        cells = read_netlist(Path(cells_file).read_text())
         currents_text = (folder / DEVICES_FILE).read_text()
     except OSError as error:
         raise AgreementError(f"{error.filename} can't be read: {error.strerror}") from None

@@ -20,10 +20,10 @@ class Subcircuit:
 # READING
 
 def logical_lines(text):
-    """Lines with continuations joined, comments dropped and spaces round '=' removed."""
+    """Lines with continuations joined, comments (*, ; and $) dropped and spaces round '=' removed."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
+        line = re.split(r";|\s\$", raw, maxsplit=1)[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
