@@ -52,6 +52,8 @@ fc_csa is one channel of the front end: an nfet input device with a cascode on i
 | TRIM0, TRIM1 | input | gain trim code, 1.8 V logic |
 | IREF | input | 5 uA reference current, drawn from VDD into the pin |
 
+Start-up is slow: after power-up or a supply interruption the gate filters' capacitors charge through pseudo-resistors that pass very little current in that direction, so the channel stays far from its operating point, at a fraction of its supply current, for far longer than the supply ramp, and no start-up time is specified (CSA design note, section Bias).
+
 The CSA has no layout yet, so signoff judges every row of the front-end specification on the schematic netlist (the items ROW/schematic), and each row stays on the pending list until the extracted block meets it.
 
 | bench | deck or command | figures |

@@ -46,7 +46,7 @@ The bias takes IREF and no other reference. Every bias gate that the signal path
 - M1c's gate comes from a replica stack of M1 and M1c, so M1's drain sits near its own gate voltage.
 - The cascode gates of the mirrors (VCX, VCN, VCP) come from diodes fed from IREF alone. None of them depends on an output of the mirror that it biases, so the bias has no state in which every branch is off.
 
-A gate filter is a pseudo-resistor of two pfet or nfet instances of W 0.55 um and L 20 um in series, with a MOS capacitor of 2.5 to 10 pF on the gate. The pseudo-resistor's gate is driven by a diode-connected replica (W 20 um, L 0.5 um, one to eight fingers) whose source sits on the unfiltered node and which carries about 100 nA. Each filter, run alone with its nodes held at their operating voltages, kept 0.12 to 0.20 Gohm (Mb's gate) up to 0.96 to 3.3 Gohm (M1c's gate) over the ten corners, so the lowest corner frequency is about 0.5 kHz, far below the shaper's band. The resistance must also stay bounded, because the simulator puts a conductance on every junction (gmin). In the first draft a pseudo-resistor with its gate on its source moved the filtered node by up to 200 mV, and with the replica the filtered nodes stay within about 1 mV of their diodes.
+A gate filter is a pseudo-resistor of two pfet or nfet instances of W 0.55 um and L 20 um in series, with a MOS capacitor of 2.5 to 10 pF on the gate. The pseudo-resistor's gate is driven by a diode-connected replica (W 20 um, L 0.5 um, one to eight fingers) whose source sits on the unfiltered node and which carries about 100 nA. Each filter, run alone with its nodes held at their operating voltages, kept 0.12 to 0.20 Gohm (Mb's gate) up to 0.96 to 3.3 Gohm (M1c's gate) over the ten corners, so the lowest corner frequency is about 0.5 kHz, far below the shaper's band. The resistance must also stay bounded, because the simulator puts a conductance on every junction (gmin). In the first draft a pseudo-resistor with its gate on its source moved the filtered node by up to 200 mV, and with the replica the filtered nodes stay within about 1 mV of their diodes. Start-up is slow. After power-up or a supply interruption the filter capacitors charge through the pseudo-resistors, which pass very little current in that direction. The channel therefore stays far from its operating point, at a fraction of its supply current, for a time far longer than the supply ramp, and its baseline settles later still. The 0.5 kHz corner holds for small signals only, and no start-up time is specified.
 
 ## Figures
 
@@ -139,4 +139,4 @@ Each bench of the front end alone, `signoff sim signoff/frontend.toml BENCH --sc
 - Benches still to come: linearity, trim, calibration and recovery, and the doubled-unit and minimum-length-reset faults (todo:frontend:fault_unit_doubled, todo:frontend:fault_reset_min_length).
 - Mismatch has not been simulated on the CSA. The netlist carries mult beside m, so a sample scales with each device's area.
 - The operating-region, noise-breakdown and agreement benches find devices by the schematic's instance names, which the extracted netlist will not keep.
-- The corners cross no passive corner with a transistor corner yet (todo:study:corner_crossings).
+- With MiM capacitors at their high corner at 1.8 V, the return misses 20 us at the hot corners at code 3, so baseline_return is not met at that crossing. The rest of the crossing study is not run (todo:study:corner_crossings).
