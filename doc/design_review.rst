@@ -247,12 +247,12 @@ Smaller findings
        commit 7198225, 992 s in all on two cores, are in the CSA note
        (section Run times).
    * - Return, MiM high
-     - At 1.8 V with MiM high, the return at code 3 misses 20 us at the hot
-       corners.
+     - A crossing run outside CI: at 1.8 V with MiM high, the schematic's
+       return at code 3 misses 20 us at the hot corners.
      - Blocks baseline_return.
      - None yet.
-     - Pending list (frontend:spec:baseline_return,
-       todo:study:corner_crossings); no recovery bench yet.
+     - Pending rows frontend:spec:baseline_return and
+       todo:study:corner_crossings.
 
 Second review
 -------------
